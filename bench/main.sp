@@ -1,0 +1,168 @@
+* main.sp   whole TDC from power-up through five conversions
+* ----------------------------------------------------------------------------
+* main.sp   whole TDC from power-up through five conversions
+* ----------------------------------------------------------------------------
+* Supplies and reference ramp from zero over 1 us, the clock starts with them
+* and reset is held until the bias has settled. Conversion k starts at phase
+* ph(k) after clock edge b(k) and lasts d(k).
+
+.param per  = 4n
+.param tr   = 100p
+.param tclk = 1u
+.param trst = 10u
+.param slot = 500n
+.param b1   = {trst + 600n}
+.param b2   = {b1 + slot}
+.param b3   = {b1 + 2*slot}
+.param b4   = {b1 + 3*slot}
+.param b5   = {b1 + 4*slot}
+.param tend = {b1 + 5*slot}
+
+* ---- intervals ----------------------------------------------------------------
+* one period plus one LSB (offset), a residual of 4.5 ns, 63.625 ns with a
+* residual of 7.625 ns, 2.5 ns inside a period, 3.875 ns across an edge
+.param ph1 = 1.0n     d1 = 4.125n
+.param ph2 = 0.25n    d2 = 8.5n
+.param ph3 = 0.125n   d3 = 63.625n
+.param ph4 = 0.5n     d4 = 2.5n
+.param ph5 = 2.0n     d5 = 3.875n
+
+* ---- supplies and reference ----------------------------------------------------
+vdda    vdda 0 pwl(0 0 1u {vdd})
+vddd    vddd 0 pwl(0 0 1u {vddd})
+vssa    vssa 0 0
+iref    vdda iref pwl(0 0 1u 10u)
+
+* ---- pins through 50 Ohm -------------------------------------------------------
+vclk    clks 0 pulse(0 {vddd} {tclk} {tr} {tr} {per/2-tr} {per})
+rclk    clks clk 50
+vrst    rsts 0 pwl(0 0 {trst} 0 {trst+tr} {vddd})
+rrst    rsts rst_n 50
+vcal    cals 0 0
+rcal    cals cal 50
+vstart  starts 0 pwl(0 0
++ {b1+ph1} 0 {b1+ph1+tr} {vddd} {b1+ph1+2n} {vddd} {b1+ph1+2n+tr} 0
++ {b2+ph2} 0 {b2+ph2+tr} {vddd} {b2+ph2+2n} {vddd} {b2+ph2+2n+tr} 0
++ {b3+ph3} 0 {b3+ph3+tr} {vddd} {b3+ph3+2n} {vddd} {b3+ph3+2n+tr} 0
++ {b4+ph4} 0 {b4+ph4+tr} {vddd} {b4+ph4+1n} {vddd} {b4+ph4+1n+tr} 0
++ {b5+ph5} 0 {b5+ph5+tr} {vddd} {b5+ph5+2n} {vddd} {b5+ph5+2n+tr} 0)
+rstart  starts start 50
+vstop   stops 0 pwl(0 0
++ {b1+ph1+d1} 0 {b1+ph1+d1+tr} {vddd} {b1+ph1+d1+2n} {vddd} {b1+ph1+d1+2n+tr} 0
++ {b2+ph2+d2} 0 {b2+ph2+d2+tr} {vddd} {b2+ph2+d2+2n} {vddd} {b2+ph2+d2+2n+tr} 0
++ {b3+ph3+d3} 0 {b3+ph3+d3+tr} {vddd} {b3+ph3+d3+2n} {vddd} {b3+ph3+d3+2n+tr} 0
++ {b4+ph4+d4} 0 {b4+ph4+d4+tr} {vddd} {b4+ph4+d4+1n} {vddd} {b4+ph4+d4+1n+tr} 0
++ {b5+ph5+d5} 0 {b5+ph5+d5+tr} {vddd} {b5+ph5+d5+2n} {vddd} {b5+ph5+d5+2n+tr} 0)
+rstop   stops stop 50
+
+* ---- TDC ------------------------------------------------------------------------
+xtdc    vdda vssa vddd iref clk start stop rst_n cal
++ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 valid discard overrange ready
++ k0 k1 k2 k3 k4 k5 k6 k7 tdc
+.include analog/tdc.spice
+
+* ---- output loads ---------------------------------------------------------------
+cl0  c0  0 5f
+cl1  c1  0 5f
+cl2  c2  0 5f
+cl3  c3  0 5f
+cl4  c4  0 5f
+cl5  c5  0 5f
+cl6  c6  0 5f
+cl7  c7  0 5f
+cl8  c8  0 5f
+cl9  c9  0 5f
+cl10 c10 0 5f
+cl11 c11 0 5f
+cl12 c12 0 5f
+clv  valid 0 5f
+cld  discard 0 5f
+clr  ready 0 5f
+
+* ---- times for the measurements ----------------------------------------------
+.csparam b1 = {b1}
+.csparam b2 = {b2}
+.csparam b3 = {b3}
+.csparam b4 = {b4}
+.csparam b5 = {b5}
+.csparam slot = {slot}
+.csparam tend = {tend}
+.csparam vh = {0.5*vddd}
+.csparam p1 = {b1+ph1+d1}
+.csparam p2 = {b2+ph2+d2}
+.csparam p3 = {b3+ph3+d3}
+.csparam p4 = {b4+ph4+d4}
+.csparam p5 = {b5+ph5+d5}
+
+.control
+set num_threads=1
+save v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11)
++ v(c12) v(valid) v(discard) v(ready) v(vddd) v(vdda) i(vdda)
+tran 50p $&tend 0 500p
+
+* ---- output code as a number --------------------------------------------------
+let half = 0.5*v(vddd)
+let code = (v(c0) gt half) + 2*(v(c1) gt half) + 4*(v(c2) gt half)
++ + 8*(v(c3) gt half) + 16*(v(c4) gt half) + 32*(v(c5) gt half)
++ + 64*(v(c6) gt half) + 128*(v(c7) gt half) + 256*(v(c8) gt half)
++ + 512*(v(c9) gt half) + 1024*(v(c10) gt half) + 2048*(v(c11) gt half)
++ + 4096*(v(c12) gt half)
+let ok = v(valid) gt half
+let dis = v(discard) gt half
+
+* ---- results, read 20 ns before the next slot -----------------------------------
+let t = b1 + slot - 20n
+meas tran code1 find code at=$&t
+meas tran valid1 find ok at=$&t
+let t = b2 + slot - 20n
+meas tran code2 find code at=$&t
+meas tran valid2 find ok at=$&t
+let t = b3 + slot - 20n
+meas tran code3 find code at=$&t
+meas tran valid3 find ok at=$&t
+let t = b4 + slot - 20n
+meas tran valid4 find ok at=$&t
+meas tran discard4 find dis at=$&t
+let t = b5 + slot - 20n
+meas tran valid5 find ok at=$&t
+meas tran discard5 find dis at=$&t
+
+* ---- ready after each stop ----------------------------------------------------------
+meas tran r1 when v(ready)=$&vh rise=1 from=$&p1
+meas tran r2 when v(ready)=$&vh rise=1 from=$&p2
+meas tran r3 when v(ready)=$&vh rise=1 from=$&p3
+meas tran r4 when v(ready)=$&vh rise=1 from=$&p4
+meas tran r5 when v(ready)=$&vh rise=1 from=$&p5
+
+* ---- analog supply power over the conversions -----------------------------------------
+let pa = -v(vdda)*i(vdda)
+meas tran pavg avg pa from=$&b1 to=$&tend
+
+* ---- figures --------------------------------------------------------------------------
+* Codes are whole numbers. The offset is the excess at one period plus one LSB
+* (ideal 33), and the error of each test interval is taken after removing it.
+* A conversion that gave no valid code reports an error of 9999 LSB.
+let offset = (code1 - 33)*valid1 + 9999*(1 - valid1)
+let err2 = (code2 - 68 - offset)*valid2 + 9999*(1 - valid2)
+let err3 = (code3 - 509 - offset)*valid3 + 9999*(1 - valid3)
+let dok4 = discard4*(1 - valid4)
+let dok5 = discard5*(1 - valid5)
+let rd1 = (r1 - p1)*1e9
+let rd2 = (r2 - p2)*1e9
+let rd3 = (r3 - p3)*1e9
+let rd4 = (r4 - p4)*1e9
+let rd5 = (r5 - p5)*1e9
+let pmw = pavg*1e3
+echo "offset_lsb = $&offset"
+echo "error_lsb = $&err2"
+echo "error_lsb = $&err3"
+echo "discard_ok = $&dok4"
+echo "discard_ok = $&dok5"
+echo "ready_ns = $&rd1"
+echo "ready_ns = $&rd2"
+echo "ready_ns = $&rd3"
+echo "ready_ns = $&rd4"
+echo "ready_ns = $&rd5"
+echo "power_mw = $&pmw"
+.endc
+.end

@@ -1,0 +1,97 @@
+// tdc_splitter: input multiplexers, asynchronous start/stop flags, the
+// asymmetric synchroniser chains and the two fine windows.
+//
+// Front (start): start_flag -> s1 -> s2 (window end) -> s3
+// Back  (stop):  stop_flag  -> p1 (window end)       -> p2
+// dn_en = start_flag & ~s2  : start edge .. e2              (T, 2T]
+// up_en = stop_flag  & ~p1  : stop edge .. first edge after (0, T]
+// The window-ending flops s2 and p1 sit in two instances of tdc_win, so
+// both are the same flop type with the same fan-out (window gate, run gate,
+// one resampling flop).
+
+/* verilator lint_off DECLFILENAME */
+module tdc_win (
+  input  logic clk,
+  input  logic rst_n,   // reset, synchronously released
+  input  logic flag,    // asynchronous flag that opens the window
+  input  logic d,       // data into the window-ending flop
+  input  logic kill,    // blocks the run output
+  output logic en,      // window: flag & ~q
+  output logic run,     // q & ~kill
+  output logic q_s      // q resampled one period later
+);
+  logic q;              // the window-ending flop
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) q <= 1'b0;
+    else        q <= d;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) q_s <= 1'b0;
+    else        q_s <= q;
+
+  assign en  = flag & ~q;
+  assign run = q & ~kill;
+endmodule
+/* verilator lint_on DECLFILENAME */
+
+module tdc_splitter (
+  input  logic clk,
+  input  logic rst_n,      // reset, synchronously released
+  input  logic start,      // pin
+  input  logic stop,       // pin
+  input  logic cal_mode,   // 1: multiplexers take the calibration edges
+  input  logic cal_go,     // calibration edge request (clk domain)
+  input  logic arm,        // a start edge may set the start flag
+  input  logic clr,        // holds both flags cleared
+  input  logic st_stop,    // ends the stretch window
+  output logic start_flag,
+  output logic dn_en,
+  output logic up_en,
+  output logic st_en,
+  output logic run_n,      // N counter enable: s2 & ~p2
+  output logic s3          // start seen, settled
+);
+  // Calibration edges: two falling-edge flops of the same kind, one period
+  // apart. c1 stands in for start, c2 for stop.
+  logic c1, c2;
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) c1 <= 1'b0;
+    else        c1 <= cal_go;
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) c2 <= 1'b0;
+    else        c2 <= c1;
+
+  logic start_mux, stop_mux;
+  assign start_mux = cal_mode ? c1 : start;
+  assign stop_mux  = cal_mode ? c2 : stop;
+
+  // Flags: set by rising edges of the multiplexed inputs, cleared
+  // asynchronously by reset or by the control's clear.
+  logic flag_rst, stop_flag;
+  assign flag_rst = ~rst_n | clr;
+
+  always_ff @(posedge start_mux or posedge flag_rst)
+    if (flag_rst) start_flag <= 1'b0;
+    else          start_flag <= start_flag | arm;   // a busy start is ignored
+
+  always_ff @(posedge stop_mux or posedge flag_rst)
+    if (flag_rst) stop_flag <= 1'b0;
+    else          stop_flag <= start_flag;          // armed from the start
+
+  // Front chain: first stage s1 here, the window-ending second stage s2 in
+  // u_front. The back window-ending flop p1 is in u_back.
+  logic s1, p2;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) s1 <= 1'b0;
+    else        s1 <= start_flag;
+
+  tdc_win u_front (
+    .clk(clk), .rst_n(rst_n), .flag(start_flag), .d(s1), .kill(p2),
+    .en(dn_en), .run(run_n), .q_s(s3)
+  );
+
+  tdc_win u_back (
+    .clk(clk), .rst_n(rst_n), .flag(stop_flag), .d(stop_flag), .kill(st_stop),
+    .en(up_en), .run(st_en), .q_s(p2)
+  );
+endmodule
