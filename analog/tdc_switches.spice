@@ -22,18 +22,18 @@ xdvpr1  preb  pre_en vdda vssa sg13g2_inv_2
 
 * ---- down steering ---------------------------------------------------------
 * 1 um NMOS: 7 uA drops under 10 mV at the bottom of the cf range
-xmsdc   cf    dnt  idn  vssa sg13_lv_nmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68p pd=2.68p
-xmsdv   vchg  dnb  idn  vssa sg13_lv_nmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68p pd=2.68p
+xmsdc   cf    dnt  idn  vssa sg13_lv_nmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsdv   vchg  dnb  idn  vssa sg13_lv_nmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---- stretch steering ------------------------------------------------------
-xmssc   cst   stt  ist  vssa sg13_lv_nmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68p pd=2.68p
-xmssv   vchg  stb  ist  vssa sg13_lv_nmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68p pd=2.68p
+xmssc   cst   stt  ist  vssa sg13_lv_nmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmssv   vchg  stb  ist  vssa sg13_lv_nmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---- up steering -------------------------------------------------------------
 * PMOS, because the top of the cf range is where the up source is short of
 * headroom and a PMOS switch is strongest there
-xmsuc   cf    upb  iup  vdda sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68p pd=4.68p
-xmsud   dump  upt  iup  vdda sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68p pd=4.68p
+xmsuc   cf    upb  iup  vdda sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsud   dump  upt  iup  vdda sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---- up-idle follower -------------------------------------------------------
 xfol    vdda  vssa vbn vcn cf dump tdc_follower
@@ -41,22 +41,22 @@ xfol    vdda  vssa vbn vcn cf dump tdc_follower
 * ---- precharge -----------------------------------------------------------------
 * PMOS only: vchg sits 0.3 vdda below the rail, too little gate drive for NMOS.
 * Cst's switch is four copies of Cf's, so the release step is equal on both.
-xmpcf   cf    preb vchg vdda sg13_lv_pmos w=1.25u l=0.13u as=0.43p ad=0.43p ps=3.18p pd=3.18p
-xmpcs1  cst   preb vchg vdda sg13_lv_pmos w=1.25u l=0.13u as=0.43p ad=0.43p ps=3.18p pd=3.18p
-xmpcs2  cst   preb vchg vdda sg13_lv_pmos w=1.25u l=0.13u as=0.43p ad=0.43p ps=3.18p pd=3.18p
-xmpcs3  cst   preb vchg vdda sg13_lv_pmos w=1.25u l=0.13u as=0.43p ad=0.43p ps=3.18p pd=3.18p
-xmpcs4  cst   preb vchg vdda sg13_lv_pmos w=1.25u l=0.13u as=0.43p ad=0.43p ps=3.18p pd=3.18p
+xmpcf   cf    preb vchg vdda sg13_lv_pmos w=1.25u l=0.13u as=0.43p ad=0.43p ps=3.18u pd=3.18u
+xmpcs1  cst   preb vchg vdda sg13_lv_pmos w=1.25u l=0.13u as=0.43p ad=0.43p ps=3.18u pd=3.18u
+xmpcs2  cst   preb vchg vdda sg13_lv_pmos w=1.25u l=0.13u as=0.43p ad=0.43p ps=3.18u pd=3.18u
+xmpcs3  cst   preb vchg vdda sg13_lv_pmos w=1.25u l=0.13u as=0.43p ad=0.43p ps=3.18u pd=3.18u
+xmpcs4  cst   preb vchg vdda sg13_lv_pmos w=1.25u l=0.13u as=0.43p ad=0.43p ps=3.18u pd=3.18u
 
 * ---- cst replicas of the cf switch junctions ------------------------------------
 * cf carries a down and an up switch junction, cst one stretch junction; seven
 * more off copies on cst restore the ratio of 4
-xmrn1   cst   vssa vssa vssa sg13_lv_nmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68p pd=2.68p
-xmrn2   cst   vssa vssa vssa sg13_lv_nmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68p pd=2.68p
-xmrn3   cst   vssa vssa vssa sg13_lv_nmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68p pd=2.68p
-xmrp1   cst   vdda vdda vdda sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68p pd=4.68p
-xmrp2   cst   vdda vdda vdda sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68p pd=4.68p
-xmrp3   cst   vdda vdda vdda sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68p pd=4.68p
-xmrp4   cst   vdda vdda vdda sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68p pd=4.68p
+xmrn1   cst   vssa vssa vssa sg13_lv_nmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmrn2   cst   vssa vssa vssa sg13_lv_nmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmrn3   cst   vssa vssa vssa sg13_lv_nmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmrp1   cst   vdda vdda vdda sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmrp2   cst   vdda vdda vdda sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmrp3   cst   vdda vdda vdda sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmrp4   cst   vdda vdda vdda sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---- estimated wire loads ---------------------------------------------------
 xwcf    cf    vssa cparasitic c=3f

@@ -26,8 +26,8 @@ vcst    cst 0 {0.7*vdd}
 
 * ---- up steering, idle ----------------------------------------------------------------
 * the dump switch on and the cf switch off, as between conversions
-xmsud   out  vssa iup vdda sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68p pd=4.68p
-xmsuc   cf   vdda iup vdda sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68p pd=4.68p
+xmsud   out  vssa iup vdda sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsuc   cf   vdda iup vdda sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xwout   out  vssa cparasitic c=4f
 
 * ---- follower with the loop probe --------------------------------------------------

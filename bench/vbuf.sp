@@ -28,11 +28,11 @@ iprobe  0 fb dc 0 ac 0
 * ---- precharge switches and capacitors ------------------------------------------
 * PMOS switches as in the core, Cst's four copies of Cf's, gates driven from vdda
 vgate   gate 0 {(1-precharge)*vdd}
-xmpcf   cf   gate vchg vdda sg13_lv_pmos w=1.25u l=0.13u as=0.43p ad=0.43p ps=3.18p pd=3.18p
-xmpcs1  cst  gate vchg vdda sg13_lv_pmos w=1.25u l=0.13u as=0.43p ad=0.43p ps=3.18p pd=3.18p
-xmpcs2  cst  gate vchg vdda sg13_lv_pmos w=1.25u l=0.13u as=0.43p ad=0.43p ps=3.18p pd=3.18p
-xmpcs3  cst  gate vchg vdda sg13_lv_pmos w=1.25u l=0.13u as=0.43p ad=0.43p ps=3.18p pd=3.18p
-xmpcs4  cst  gate vchg vdda sg13_lv_pmos w=1.25u l=0.13u as=0.43p ad=0.43p ps=3.18p pd=3.18p
+xmpcf   cf   gate vchg vdda sg13_lv_pmos w=1.25u l=0.13u as=0.43p ad=0.43p ps=3.18u pd=3.18u
+xmpcs1  cst  gate vchg vdda sg13_lv_pmos w=1.25u l=0.13u as=0.43p ad=0.43p ps=3.18u pd=3.18u
+xmpcs2  cst  gate vchg vdda sg13_lv_pmos w=1.25u l=0.13u as=0.43p ad=0.43p ps=3.18u pd=3.18u
+xmpcs3  cst  gate vchg vdda sg13_lv_pmos w=1.25u l=0.13u as=0.43p ad=0.43p ps=3.18u pd=3.18u
+xmpcs4  cst  gate vchg vdda sg13_lv_pmos w=1.25u l=0.13u as=0.43p ad=0.43p ps=3.18u pd=3.18u
 xcaps   cf   cst  vssa tdc_caps
 
 .control
