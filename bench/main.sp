@@ -2,13 +2,14 @@
 * ----------------------------------------------------------------------------
 * main.sp   whole TDC from power-up through five conversions
 * ----------------------------------------------------------------------------
-* Supplies and reference ramp from zero over 1 us, the clock starts with them
-* and reset is held until the bias has settled. Conversion k starts at phase
+* Supplies and reference ramp from zero over 1 us, and reset is held until the
+* bias has settled. The clock starts 1 us before reset is released, to keep
+* the settling cheap to simulate. Conversion k starts at phase
 * ph(k) after clock edge b(k) and lasts d(k).
 
 .param per  = 4n
 .param tr   = 100p
-.param tclk = 1u
+.param tclk = {trst - 1u}
 .param trst = 10u
 .param slot = 500n
 .param b1   = {trst + 600n}

@@ -1,8 +1,7 @@
-# TDC logic: co-simulation library for ngspice d_cosim, Icarus sanity test.
-#   make -C rtl cosim   -> $(COSIM_DIR)/tdc_cosim.so (default ../build/cosim)
-#   make -C rtl test    -> tests/logic bench, ends with "N passed, M failed"
-#   make -C rtl lint    -> Verilator lint, all warnings
-# Paths are relative to rtl/; every product goes under $(BUILD_DIR).
+# ----------------------------------------------------------------------------
+# Makefile   logic library for d_cosim and logic tests
+# ----------------------------------------------------------------------------
+# Every product goes under BUILD_DIR, relative to rtl/.
 
 BUILD_DIR ?= ../build
 COSIM_DIR ?= $(BUILD_DIR)/cosim

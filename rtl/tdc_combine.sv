@@ -1,7 +1,6 @@
-// tdc_combine: raw code, offset K, output code, discard and status levels.
-//   raw  = 32 (N - 1) + F
-//   code = raw - K, discarded when N = 0 or code < 32
-//   K    = raw_cal - 32, signed 8 bits, saturating
+// ----------------------------------------------------------------------------
+// tdc_combine.sv   raw code, offset and discard
+// ----------------------------------------------------------------------------
 
 module tdc_combine (
   input  logic        clk,

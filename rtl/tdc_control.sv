@@ -1,5 +1,6 @@
-// tdc_control: sequencer, N and F counters, calibration, timeouts,
-// precharge count and ready. Everything here runs on rising clk edges.
+// ----------------------------------------------------------------------------
+// tdc_control.sv   sequencer, counters and calibration
+// ----------------------------------------------------------------------------
 
 module tdc_control (
   input  logic       clk,

@@ -1,8 +1,9 @@
-// tdc_cosim: one input vector and one output vector around tdc_logic, for the
-// ngspice wrapper generator vlnggen and the XSPICE d_cosim model.
-// d_cosim connects vector bits MSB first: d_in[0] is din[5] (cmp) and
-// d_out[0] is dout[29] (offset[7]).
+// ----------------------------------------------------------------------------
+// tdc_cosim.sv   vector wrapper for d_cosim
+// ----------------------------------------------------------------------------
 
+// d_cosim takes each vector most significant bit first, so the netlist lists
+// both vectors from the top bit down.
 module tdc_cosim (
   input  logic [5:0]  din,   // {cmp, cal, stop, start, rst_n, clk}
   output logic [29:0] dout   // {offset, code, overrange, discard, valid, ready,

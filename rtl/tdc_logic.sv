@@ -1,6 +1,6 @@
-// tdc_logic: top of the triple-slope TDC logic.
-// Reset is asserted asynchronously and released through a two-flop
-// synchroniser; the outputs take their reset values as soon as rst_n is low.
+// ----------------------------------------------------------------------------
+// tdc_logic.sv   logic top of the TDC
+// ----------------------------------------------------------------------------
 
 module tdc_logic (
   input  logic        clk,

@@ -1,14 +1,9 @@
-// tdc_splitter: input multiplexers, asynchronous start/stop flags, the
-// asymmetric synchroniser chains and the two fine windows.
-//
-// Front (start): start_flag -> s1 -> s2 (window end) -> s3
-// Back  (stop):  stop_flag  -> p1 (window end)       -> p2
-// dn_en = start_flag & ~s2  : start edge .. e2              (T, 2T]
-// up_en = stop_flag  & ~p1  : stop edge .. first edge after (0, T]
-// The window-ending flops s2 and p1 sit in two instances of tdc_win, so
-// both are the same flop type with the same fan-out (window gate, run gate,
-// one resampling flop).
+// ----------------------------------------------------------------------------
+// tdc_splitter.sv   input multiplexers, synchronisers and fine windows
+// ----------------------------------------------------------------------------
 
+// The flops that end the front and back windows are both made here, so they
+// are one flop type with the same fan-out.
 /* verilator lint_off DECLFILENAME */
 module tdc_win (
   input  logic clk,

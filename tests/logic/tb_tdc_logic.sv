@@ -1,7 +1,7 @@
-// Sanity testbench for tdc_logic (Icarus, -g2012). Self-checking; prints
-// every failure and one closing line "N passed, M failed".
-// Comparator model: ideal, crossing at st_en rise + 32 (Tff - Tfb) + cmp_extra,
-// latched just after the first falling clock edge at or after the crossing.
+// ----------------------------------------------------------------------------
+// tb_tdc_logic.sv   self-checking testbench of tdc_logic
+// ----------------------------------------------------------------------------
+
 `timescale 1ps/1ps
 
 module tb_tdc_logic;
@@ -35,7 +35,7 @@ module tb_tdc_logic;
   always @(posedge pre_en) t_pre_r   = $time;
   always @(posedge ready)  t_ready_r = $time;
 
-  // Comparator model.
+  // ideal comparator, latched on falling edges
   longint cmp_extra = 0;                // extra comparator delay, ps
   bit     cmp_stuck = 1'b0;             // never crosses
   always @(negedge clk) begin
