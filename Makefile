@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG ?= signoff/tdc.toml
 CORNER ?= tt
 
-.PHONY: all cosim test sim-main signoff clean
+.PHONY: all cosim test check sim-main signoff clean
 
 all: cosim
 
@@ -29,6 +29,20 @@ sim-%: cosim
 # ---- whole sign-off --------------------------------------------------------------
 signoff: cosim
 	signoff run $(CONFIG)
+
+# ---- everything CI runs -------------------------------------------------------------
+# SIGNOFF OPEN (every open row on the pending list) exits 0, FAIL and ERROR
+# stop the run after the pending list is printed.
+check: test
+	status=0; \
+	for config in signoff/*.toml; do \
+	    case "$$config" in *.limits.toml) continue ;; esac; \
+	    echo "==== signoff run $$config"; \
+	    signoff run "$$config" || status=$$?; \
+	done; \
+	echo "==== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

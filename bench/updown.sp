@@ -23,11 +23,7 @@ set num_threads=1
 op
 let iu = i(vup)
 let id = -i(vdn)
-let is = -i(vst)
 let mm = 100*(iu-id)/id
-let ratio = id/is
-echo "iup_ua = $&iu"
-print iu id is ratio v(vbn) v(vcn) v(xsrc.ndn) v(xsrc.nst) v(xsrc.nfd) v(vbp) v(vcp) v(xsrc.npo) v(xsrc.pgate) v(xsrc.npd) v(xbias.ncn) v(xbias.ncp)
 echo "mismatch_pct = $&mm"
 .endc
 .end
