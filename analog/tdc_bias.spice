@@ -33,21 +33,23 @@ xmpref  vbp vbp vdda vdda sg13_lv_pmos w=12u l=6u
 + as=4.1p ad=4.1p ps=24.7u pd=24.7u
 
 * ---- NMOS cascode bias -------------------------------------------------------
-* A diode at the stretch cascode's density plus 0.2 V across rhigh, so the
-* bottom drains of the sources sit near 0.17 V at every corner.
+* A diode at the stretch cascode's density plus 0.26 V across rhigh puts the
+* bottom drains of the sources at 0.21 to 0.25 V. Below about 0.2 V at ff_hot
+* the tiny cascodes' own offsets moved the bottom drains enough to double the
+* up/down mismatch.
 xmpcn   vcn vbp vdda vdda sg13_lv_pmos w=12u l=6u
 + as=4.1p ad=4.1p ps=24.7u pd=24.7u
-xrcn    vcn ncn vssa rhigh w=0.5u l=56u
+xrcn    vcn ncn vssa rhigh w=0.5u l=72u
 xmcn    ncn ncn vssa vssa sg13_lv_nmos w=1u l=0.5u
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---- PMOS cascode bias -------------------------------------------------------
-* the same for the PMOS output cascode: its density, then 0.2 V of rhigh
+* the same for the PMOS output cascode, 0.19 to 0.26 V across the mirror
 xmfcp   nfcp vbn vssa vssa sg13_lv_nmos w=5u l=10u
 + as=1.7p ad=1.7p ps=10.7u pd=10.7u
 xmfcpc  vcp vcn nfcp vssa sg13_lv_nmos w=1u l=0.5u
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrcp    ncp vcp vssa rhigh w=0.5u l=66u
+xrcp    ncp vcp vssa rhigh w=0.5u l=96u
 xmcp    ncp ncp vdda vdda sg13_lv_pmos w=1u l=0.5u
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -50,17 +50,18 @@ xmfdc7  pgate vcn nfd vssa sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u
 xmfdc8  pgate vcn nfd vssa sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---- PMOS mirror, low-voltage cascode -------------------------------------
-* 300 um2 a side for 0.1 % sigma, gm/Id near 11 /V at 7.1 uA
-xmpd     npd  pgate vdda vdda sg13_lv_pmos w=50u l=6u as=17p ad=17p ps=100.7u pd=100.7u
-xmpo     npo  pgate vdda vdda sg13_lv_pmos w=50u l=6u as=17p ad=17p ps=100.7u pd=100.7u
+* 600 um2 a side, W/L kept for gm/Id near 11 /V at 7.1 uA, because the
+* mirror pair set most of the up/down sigma at 300 um2
+xmpd     npd  pgate vdda vdda sg13_lv_pmos w=71u l=8.5u as=24.1p ad=24.1p ps=142.7u pd=142.7u
+xmpo     npo  pgate vdda vdda sg13_lv_pmos w=71u l=8.5u as=24.1p ad=24.1p ps=142.7u pd=142.7u
 * the output cascode is short and narrow, because its drain rides with cf
 xmpdc    pgate vcp  npd  vdda sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmpoc    iup  vcp  npo  vdda sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ---- mirror end dummies ----------------------------------------------------
 * gates on vbp so the outer fingers see a biased neighbour, no current
-xmpx1    vdda vbp  vdda vdda sg13_lv_pmos w=50u l=6u as=17p ad=17p ps=100.7u pd=100.7u
-xmpx2    vdda vbp  vdda vdda sg13_lv_pmos w=50u l=6u as=17p ad=17p ps=100.7u pd=100.7u
+xmpx1    vdda vbp  vdda vdda sg13_lv_pmos w=71u l=8.5u as=24.1p ad=24.1p ps=142.7u pd=142.7u
+xmpx2    vdda vbp  vdda vdda sg13_lv_pmos w=71u l=8.5u as=24.1p ad=24.1p ps=142.7u pd=142.7u
 
 * ---- estimated wire loads ---------------------------------------------------
 xwndn    ndn  vssa cparasitic c=5f
