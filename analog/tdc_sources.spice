@@ -50,8 +50,7 @@ xmfdc7  pgate vcn nfd vssa sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u
 xmfdc8  pgate vcn nfd vssa sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---- PMOS mirror, low-voltage cascode -------------------------------------
-* 600 um2 a side, W/L kept for gm/Id near 11 /V at 7.1 uA, because the
-* mirror pair set most of the up/down sigma at 300 um2
+* 600 um2 a side for matching, W/L held for gm/Id near 11 /V at 7.1 uA
 xmpd     npd  pgate vdda vdda sg13_lv_pmos w=71u l=8.5u as=24.1p ad=24.1p ps=142.7u pd=142.7u
 xmpo     npo  pgate vdda vdda sg13_lv_pmos w=71u l=8.5u as=24.1p ad=24.1p ps=142.7u pd=142.7u
 * the output cascode is short and narrow, because its drain rides with cf
