@@ -39,8 +39,9 @@ real-number model, and "now" one that runs in CI today.
      - Split redone with the comparator held to 0.25 ns and 0.3 mV of change
        from 0.456 to 0.756 V, mismatch held apart at 400 um2 units.
      - now: stretch bench at three residuals and every corner, and the
-       stretch_factor_mismatch row. The comparator delay and offset record
-       at 0.456, 0.6 and 0.756 V (comp bench).
+       stretch_factor_mismatch row. Model: the comparator delay and offset
+       record at 0.456, 0.6 and 0.756 V, from the block runs that feed the
+       model.
    * - 3
      - A +5 LSB offset with a discard test of code below 32 let a 3.5 ns
        interval across a clock edge through as a valid code, and every
