@@ -54,6 +54,8 @@ The figures below are schematic figures with estimated wire loads, from `signoff
 
 The stretch factor misses at every corner, and the conversion error misses at tt (the typical row) and at ss_cold. The cst parasitic balance is short by about 22 fF and the up-idle follower is too slow for the front ramp, but neither accounts for the whole error yet (doc/failures). The model, the logic bench, the reset test, the OpenROAD flow, the drawn core, the planted faults, the datasheet and the two-channel version are not built yet. Every open item is listed in signoff/pending.
 
+Two gaps are known from the last `signoff run`. The stretch_factor_mismatch row (a stretch row, which gates nothing) was not measured, because the stretch bench prints sf twice and the statistic needs one value a sample. The operating points of the vbuf and noise benches converged only through ngspice's transient fallback, so their figures stand until that is checked.
+
 ## 4 Files
 
 | Folder | Contents |
