@@ -47,8 +47,7 @@ set tkel = "$&tkel"
 
 * ---- preamplifier gain in its flat band ----------------------------------------------
 ac lin 1 10meg 10meg
-let gain = abs(v(xcmp.pap) - v(xcmp.pan))
-let gainv = real(gain)
+let gainv = real(abs(v(xcmp.pap) - v(xcmp.pan)))
 set gainv = "$&gainv"
 
 * ---- output noise --------------------------------------------------------------------
