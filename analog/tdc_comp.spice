@@ -13,15 +13,6 @@ xm1n    dp1   inn  tail1 vssa sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68
 * output resistance and time constant do not move with common mode
 xm1cp   outn1 vdda dn1  vssa sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm1cn   outp1 vdda dp1  vssa sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* replica loads on inp, three pair devices in six halves: one half with its
-* ends on tail1 (as the pair source), one with its ends on vdda (as the
-* drain, held), so the gate charge follows the pair's with common mode
-xm1ra1  tail1 inp  tail1 vssa sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm1ra2  tail1 inp  tail1 vssa sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm1ra3  tail1 inp  tail1 vssa sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm1rb1  vdda  inp  vdda  vssa sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm1rb2  vdda  inp  vdda  vssa sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm1rb3  vdda  inp  vdda  vssa sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * tail 2 uA from vbn, long L for output resistance, no cascode for headroom
 xmt1    tail1 vbn  vssa  vssa sg13_lv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * 200 kOhm loads set gain and time constant

@@ -6,7 +6,7 @@
 + clk cmp
 
 xsrc    vdda vssa vbn vcn vbp vcp iup idn ist tdc_sources
-xsw     vdda vssa vbn vcn iup idn ist vchg cf cst up_en dn_en st_en pre_en
+xsw     vdda vssa vcn vcp iup idn ist vchg cf cst up_en dn_en st_en pre_en
 + tdc_switches
 xcap    cf cst vssa tdc_caps
 xcmp    vdda vssa vbn vcn cst cf clk az_en cmp tdc_comp

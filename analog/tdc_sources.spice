@@ -1,70 +1,80 @@
 * ----------------------------------------------------------------------------
-* tdc_sources.spice   cascoded up, down and stretch current sources
+* tdc_sources.spice   up, down and stretch mirror devices
 * ----------------------------------------------------------------------------
-* One NMOS unit is W 10u L 40u (400 um2) at 0.89 uA, gm/Id 12.6 /V at tt.
-* The area buys 0.25 % sigma for one stretch unit against eight down units.
-* The outputs ride with cf or cst while their window is open, so each source
-* has one short cascode with a small drain, at equal current density.
+* One NMOS unit is W 20u L 30u (600 um2) at 2.34 uA, gm/Id near 12 /V at tt.
+* idn, ist and iup are the drains under the steering cascodes in
+* tdc_switches, which hold them still whichever way the current goes.
 
 .subckt tdc_sources vdda vssa vbn vcn vbp vcp iup idn ist
 
 * ---- down source, 8 units ------------------------------------------------
-xmdn1   ndn  vbn vssa vssa sg13_lv_nmos w=10u l=40u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-xmdn2   ndn  vbn vssa vssa sg13_lv_nmos w=10u l=40u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-xmdn3   ndn  vbn vssa vssa sg13_lv_nmos w=10u l=40u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-xmdn4   ndn  vbn vssa vssa sg13_lv_nmos w=10u l=40u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-xmdn5   ndn  vbn vssa vssa sg13_lv_nmos w=10u l=40u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-xmdn6   ndn  vbn vssa vssa sg13_lv_nmos w=10u l=40u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-xmdn7   ndn  vbn vssa vssa sg13_lv_nmos w=10u l=40u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-xmdn8   ndn  vbn vssa vssa sg13_lv_nmos w=10u l=40u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-* eight copies of the stretch cascode, so both bottom drains sit alike
-xmdnc1  idn  vcn ndn  vssa sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmdnc2  idn  vcn ndn  vssa sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmdnc3  idn  vcn ndn  vssa sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmdnc4  idn  vcn ndn  vssa sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmdnc5  idn  vcn ndn  vssa sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmdnc6  idn  vcn ndn  vssa sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmdnc7  idn  vcn ndn  vssa sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmdnc8  idn  vcn ndn  vssa sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmdn1   idn  vbn vssa vssa sg13_lv_nmos w=20u l=30u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmdn2   idn  vbn vssa vssa sg13_lv_nmos w=20u l=30u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmdn3   idn  vbn vssa vssa sg13_lv_nmos w=20u l=30u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmdn4   idn  vbn vssa vssa sg13_lv_nmos w=20u l=30u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmdn5   idn  vbn vssa vssa sg13_lv_nmos w=20u l=30u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmdn6   idn  vbn vssa vssa sg13_lv_nmos w=20u l=30u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmdn7   idn  vbn vssa vssa sg13_lv_nmos w=20u l=30u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmdn8   idn  vbn vssa vssa sg13_lv_nmos w=20u l=30u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * ---- stretch source, 1 unit ----------------------------------------------
-xmst     nst  vbn vssa vssa sg13_lv_nmos w=10u l=40u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-xmstc    ist  vcn nst  vssa sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmst    ist  vbn vssa vssa sg13_lv_nmos w=20u l=30u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+
+* ---- stretch node balance --------------------------------------------------
+* The down cascode's source moves by about 4 % of the cf swing while a window
+* is open, so the charge of the idn node costs cf that much of its current.
+* The stretch cascode is an identical finger, so four times the idn node's
+* junctions on ist give cst the same loss in proportion. Drain and source are
+* both on ist, so the copies do not leak.
+xmjs1   ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmjs2   ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmjs3   ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmjs4   ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmjs5   ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmjs6   ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmjs7   ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmjs8   ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmjs9   ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmjs10  ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmjs11  ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmjs12  ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmjs13  ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmjs14  ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmjs15  ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmjs16  ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmjsc   ist  vssa ist  vssa sg13_lv_nmos w=13u l=0.13u as=4.42p ad=4.42p ps=26.68u pd=26.68u
+xwnst   ist  vssa cparasitic c=40f
+
+* ---- source end dummies --------------------------------------------------
+xmxn1   vssa vssa vssa vssa sg13_lv_nmos w=20u l=30u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmxn2   vssa vssa vssa vssa sg13_lv_nmos w=20u l=30u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * ---- up feeder, 8 units into the PMOS mirror ------------------------------
-xmfd1   nfd  vbn vssa vssa sg13_lv_nmos w=10u l=40u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-xmfd2   nfd  vbn vssa vssa sg13_lv_nmos w=10u l=40u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-xmfd3   nfd  vbn vssa vssa sg13_lv_nmos w=10u l=40u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-xmfd4   nfd  vbn vssa vssa sg13_lv_nmos w=10u l=40u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-xmfd5   nfd  vbn vssa vssa sg13_lv_nmos w=10u l=40u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-xmfd6   nfd  vbn vssa vssa sg13_lv_nmos w=10u l=40u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-xmfd7   nfd  vbn vssa vssa sg13_lv_nmos w=10u l=40u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-xmfd8   nfd  vbn vssa vssa sg13_lv_nmos w=10u l=40u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-xmfdc1  pgate vcn nfd vssa sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmfdc2  pgate vcn nfd vssa sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmfdc3  pgate vcn nfd vssa sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmfdc4  pgate vcn nfd vssa sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmfdc5  pgate vcn nfd vssa sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmfdc6  pgate vcn nfd vssa sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmfdc7  pgate vcn nfd vssa sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmfdc8  pgate vcn nfd vssa sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmfd1   nfd  vbn vssa vssa sg13_lv_nmos w=20u l=30u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmfd2   nfd  vbn vssa vssa sg13_lv_nmos w=20u l=30u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmfd3   nfd  vbn vssa vssa sg13_lv_nmos w=20u l=30u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmfd4   nfd  vbn vssa vssa sg13_lv_nmos w=20u l=30u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmfd5   nfd  vbn vssa vssa sg13_lv_nmos w=20u l=30u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmfd6   nfd  vbn vssa vssa sg13_lv_nmos w=20u l=30u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmfd7   nfd  vbn vssa vssa sg13_lv_nmos w=20u l=30u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmfd8   nfd  vbn vssa vssa sg13_lv_nmos w=20u l=30u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* the steering cascodes' density, so the feeder's bottom drain sits as idn
+xmfdc   pgate vcn nfd vssa sg13_lv_nmos w=5u l=0.25u ng=8 as=1.1375p ad=0.95p ps=9.89u pd=8.04u
 
 * ---- PMOS mirror, low-voltage cascode -------------------------------------
-* 600 um2 a side for matching, W/L held for gm/Id near 11 /V at 7.1 uA
-xmpd     npd  pgate vdda vdda sg13_lv_pmos w=71u l=8.5u as=24.1p ad=24.1p ps=142.7u pd=142.7u
-xmpo     npo  pgate vdda vdda sg13_lv_pmos w=71u l=8.5u as=24.1p ad=24.1p ps=142.7u pd=142.7u
-* the output cascode is short and narrow, because its drain rides with cf
-xmpdc    pgate vcp  npd  vdda sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmpoc    iup  vcp  npo  vdda sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 550 um2 a side for matching, W/L for gm/Id near 11 /V at 18.75 uA
+xmpd    npd  pgate vdda vdda sg13_lv_pmos w=110u l=5u as=37.4p ad=37.4p ps=220.68u pd=220.68u
+xmpo    iup  pgate vdda vdda sg13_lv_pmos w=110u l=5u as=37.4p ad=37.4p ps=220.68u pd=220.68u
+* input-side copy of the up steering cascode
+xmpdc   pgate vcp npd  vdda sg13_lv_pmos w=5u l=0.25u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * ---- mirror end dummies ----------------------------------------------------
-* gates on vbp so the outer fingers see a biased neighbour, no current
-xmpx1    vdda vbp  vdda vdda sg13_lv_pmos w=71u l=8.5u as=24.1p ad=24.1p ps=142.7u pd=142.7u
-xmpx2    vdda vbp  vdda vdda sg13_lv_pmos w=71u l=8.5u as=24.1p ad=24.1p ps=142.7u pd=142.7u
+xmpx1   vdda vdda vdda vdda sg13_lv_pmos w=110u l=5u as=37.4p ad=37.4p ps=220.68u pd=220.68u
+xmpx2   vdda vdda vdda vdda sg13_lv_pmos w=110u l=5u as=37.4p ad=37.4p ps=220.68u pd=220.68u
 
 * ---- estimated wire loads ---------------------------------------------------
-xwndn    ndn  vssa cparasitic c=5f
-xwnfd    nfd  vssa cparasitic c=5f
-xwpg     pgate vssa cparasitic c=5f
+xwndn   idn   vssa cparasitic c=10f
+xwnfd   nfd   vssa cparasitic c=10f
+xwpg    pgate vssa cparasitic c=10f
 
 .ends tdc_sources

@@ -1,6 +1,6 @@
-* main.sp   whole TDC from power-up through five conversions
+* main.sp   whole TDC from power-up through seven conversions
 * ----------------------------------------------------------------------------
-* main.sp   whole TDC from power-up through five conversions
+* main.sp   whole TDC from power-up through seven conversions
 * ----------------------------------------------------------------------------
 * Supplies and reference ramp from zero over 1 us, and reset is held until the
 * bias has settled. The clock starts 1 us before reset is released, to keep
@@ -17,16 +17,22 @@
 .param b3   = {b1 + 2*slot}
 .param b4   = {b1 + 3*slot}
 .param b5   = {b1 + 4*slot}
-.param tend = {b1 + 5*slot}
+.param b6   = {b1 + 5*slot}
+.param b7   = {b1 + 6*slot}
+.param tend = {b7 + 760n}
 
 * ---- intervals ----------------------------------------------------------------
-* one period plus one LSB (offset), a residual of 4.5 ns, 63.625 ns with a
-* residual of 7.625 ns, 2.5 ns inside a period, 3.875 ns across an edge
+* one period plus one LSB (offset), a residual of 4.5 ns with the stop 0.75 ns
+* after the front window, 63.625 ns with a residual of 7.625 ns, 2.5 ns inside
+* a period, 3.875 ns across an edge, 17.5 ns with a residual of 1.5 ns, and
+* 249.875 ns with a residual of 1.875 ns
 .param ph1 = 1.0n     d1 = 4.125n
 .param ph2 = 0.25n    d2 = 8.5n
 .param ph3 = 0.125n   d3 = 63.625n
 .param ph4 = 0.5n     d4 = 2.5n
 .param ph5 = 2.0n     d5 = 3.875n
+.param ph6 = 3.0n     d6 = 17.5n
+.param ph7 = 3.75n    d7 = 249.875n
 
 * ---- supplies and reference ----------------------------------------------------
 vdda    vdda 0 pwl(0 0 1u {vdd})
@@ -46,14 +52,18 @@ vstart  starts 0 pwl(0 0
 + {b2+ph2} 0 {b2+ph2+tr} {vddd} {b2+ph2+2n} {vddd} {b2+ph2+2n+tr} 0
 + {b3+ph3} 0 {b3+ph3+tr} {vddd} {b3+ph3+2n} {vddd} {b3+ph3+2n+tr} 0
 + {b4+ph4} 0 {b4+ph4+tr} {vddd} {b4+ph4+1n} {vddd} {b4+ph4+1n+tr} 0
-+ {b5+ph5} 0 {b5+ph5+tr} {vddd} {b5+ph5+2n} {vddd} {b5+ph5+2n+tr} 0)
++ {b5+ph5} 0 {b5+ph5+tr} {vddd} {b5+ph5+2n} {vddd} {b5+ph5+2n+tr} 0
++ {b6+ph6} 0 {b6+ph6+tr} {vddd} {b6+ph6+2n} {vddd} {b6+ph6+2n+tr} 0
++ {b7+ph7} 0 {b7+ph7+tr} {vddd} {b7+ph7+2n} {vddd} {b7+ph7+2n+tr} 0)
 rstart  starts start 50
 vstop   stops 0 pwl(0 0
 + {b1+ph1+d1} 0 {b1+ph1+d1+tr} {vddd} {b1+ph1+d1+2n} {vddd} {b1+ph1+d1+2n+tr} 0
 + {b2+ph2+d2} 0 {b2+ph2+d2+tr} {vddd} {b2+ph2+d2+2n} {vddd} {b2+ph2+d2+2n+tr} 0
 + {b3+ph3+d3} 0 {b3+ph3+d3+tr} {vddd} {b3+ph3+d3+2n} {vddd} {b3+ph3+d3+2n+tr} 0
 + {b4+ph4+d4} 0 {b4+ph4+d4+tr} {vddd} {b4+ph4+d4+1n} {vddd} {b4+ph4+d4+1n+tr} 0
-+ {b5+ph5+d5} 0 {b5+ph5+d5+tr} {vddd} {b5+ph5+d5+2n} {vddd} {b5+ph5+d5+2n+tr} 0)
++ {b5+ph5+d5} 0 {b5+ph5+d5+tr} {vddd} {b5+ph5+d5+2n} {vddd} {b5+ph5+d5+2n+tr} 0
++ {b6+ph6+d6} 0 {b6+ph6+d6+tr} {vddd} {b6+ph6+d6+2n} {vddd} {b6+ph6+d6+2n+tr} 0
++ {b7+ph7+d7} 0 {b7+ph7+d7+tr} {vddd} {b7+ph7+d7+2n} {vddd} {b7+ph7+d7+2n+tr} 0)
 rstop   stops stop 50
 
 * ---- TDC ------------------------------------------------------------------------
@@ -86,6 +96,8 @@ clr  ready 0 5f
 .csparam b3 = {b3}
 .csparam b4 = {b4}
 .csparam b5 = {b5}
+.csparam b6 = {b6}
+.csparam b7 = {b7}
 .csparam slot = {slot}
 .csparam tend = {tend}
 .csparam vh = {0.5*vddd}
@@ -94,6 +106,8 @@ clr  ready 0 5f
 .csparam p3 = {b3+ph3+d3}
 .csparam p4 = {b4+ph4+d4}
 .csparam p5 = {b5+ph5+d5}
+.csparam p6 = {b6+ph6+d6}
+.csparam p7 = {b7+ph7+d7}
 
 .control
 set num_threads=1
@@ -127,6 +141,12 @@ meas tran discard4 find dis at=$&t
 let t = b5 + slot - 20n
 meas tran valid5 find ok at=$&t
 meas tran discard5 find dis at=$&t
+let t = b6 + slot - 20n
+meas tran code6 find code at=$&t
+meas tran valid6 find ok at=$&t
+let t = tend - 20n
+meas tran code7 find code at=$&t
+meas tran valid7 find ok at=$&t
 
 * ---- ready after each stop ----------------------------------------------------------
 meas tran r1 when v(ready)=$&vh rise=1 from=$&p1
@@ -134,6 +154,8 @@ meas tran r2 when v(ready)=$&vh rise=1 from=$&p2
 meas tran r3 when v(ready)=$&vh rise=1 from=$&p3
 meas tran r4 when v(ready)=$&vh rise=1 from=$&p4
 meas tran r5 when v(ready)=$&vh rise=1 from=$&p5
+meas tran r6 when v(ready)=$&vh rise=1 from=$&p6
+meas tran r7 when v(ready)=$&vh rise=1 from=$&p7
 
 * ---- analog supply power over the conversions -----------------------------------------
 let pa = -v(vdda)*i(vdda)
@@ -146,6 +168,8 @@ meas tran pavg avg pa from=$&b1 to=$&tend
 let offset = (code1 - 33)*valid1 + 9999*(1 - valid1)
 let err2 = (code2 - 68 - offset)*valid2 + 9999*(1 - valid2)
 let err3 = (code3 - 509 - offset)*valid3 + 9999*(1 - valid3)
+let err6 = (code6 - 140 - offset)*valid6 + 9999*(1 - valid6)
+let err7 = (code7 - 1999 - offset)*valid7 + 9999*(1 - valid7)
 let dok4 = discard4*(1 - valid4)
 let dok5 = discard5*(1 - valid5)
 let rd1 = (r1 - p1)*1e9
@@ -153,10 +177,14 @@ let rd2 = (r2 - p2)*1e9
 let rd3 = (r3 - p3)*1e9
 let rd4 = (r4 - p4)*1e9
 let rd5 = (r5 - p5)*1e9
+let rd6 = (r6 - p6)*1e9
+let rd7 = (r7 - p7)*1e9
 let pmw = pavg*1e3
 echo "offset_lsb = $&offset"
 echo "error_lsb = $&err2"
 echo "error_lsb = $&err3"
+echo "error_lsb = $&err6"
+echo "error_lsb = $&err7"
 echo "discard_ok = $&dok4"
 echo "discard_ok = $&dok5"
 echo "ready_ns = $&rd1"
@@ -164,6 +192,8 @@ echo "ready_ns = $&rd2"
 echo "ready_ns = $&rd3"
 echo "ready_ns = $&rd4"
 echo "ready_ns = $&rd5"
+echo "ready_ns = $&rd6"
+echo "ready_ns = $&rd7"
 echo "power_mw = $&pmw"
 .endc
 .end

@@ -2,6 +2,12 @@
 * ----------------------------------------------------------------------------
 * updown.sp   up/down source currents into held nodes
 * ----------------------------------------------------------------------------
+* Both windows are open into cf, which is held at the middle of its range, so
+* the source that holds it carries the difference of the two currents. A
+* second point with the up window shut gives the down current alone.
+
+.param vmid = {0.7*vdd-0.15}
+.param upon = 1
 
 * ---- supplies and reference -------------------------------------------------
 vdda    vdda 0 {vdd}
@@ -11,19 +17,34 @@ iref    vdda iref 10u
 * ---- blocks -------------------------------------------------------------------
 xbias   vdda vssa iref vbn vcn vbp vcp tdc_bias
 xsrc    vdda vssa vbn vcn vbp vcp iup idn ist tdc_sources
+xsw     vdda vssa vcn vcp iup idn ist vchg cf cst up_en dn_en st_en pre_en
++ tdc_switches
+.include analog/tdc_switches.spice
 
-* ---- outputs held at the middle of the Cf range ---------------------------------
+* ---- windows and held nodes -----------------------------------------------------
 * 0.7 vdd less 150 mV, the middle of a 300 mV swing below Vchg
-vup     iup 0 {0.7*vdd-0.15}
-vdn     idn 0 {0.7*vdd-0.15}
-vst     ist 0 {0.7*vdd-0.15}
+vup     up_en  0 {upon*vdd}
+vdn     dn_en  0 {vdd}
+vst     st_en  0 {vdd}
+vpre    pre_en 0 0
+vchg    vchg   0 {0.7*vdd}
+vcf     cf     0 {vmid}
+vcst    cst    0 {vmid}
 
 .control
 set num_threads=1
 op
-let iu = i(vup)
-let id = -i(vdn)
-let mm = 100*(iu-id)/id
+let idiff = i(vcf)
+alterparam upon = 0
+reset
+op
+let idn = -i(vcf)
+let ist = -i(vcst)
+let mm = 100*op1.idiff/idn
+let ratio = idn/ist
+let idnua = idn*1e6
+echo "down_ua = $&idnua"
+echo "dn_to_st = $&ratio"
 echo "mismatch_pct = $&mm"
 .endc
 .end
