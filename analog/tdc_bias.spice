@@ -40,7 +40,7 @@ xmpcn3  vcn vbp vdda vdda sg13_lv_pmos w=12u l=6u
 + as=4.1p ad=4.1p ps=24.7u pd=24.7u
 xmpcn4  vcn vbp vdda vdda sg13_lv_pmos w=12u l=6u
 + as=4.1p ad=4.1p ps=24.7u pd=24.7u
-xrcn    vcn ncn vssa rhigh w=2u l=104u
+xrcn    vcn ncn vssa rhigh w=2u l=130u
 xmcn    ncn ncn vssa vssa sg13_lv_nmos w=2u l=0.25u
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -56,7 +56,7 @@ xmfcp4  nfcp vbn vssa vssa sg13_lv_nmos w=5u l=10u
 + as=1.7p ad=1.7p ps=10.7u pd=10.7u
 xmfcpc  vcp vcn nfcp vssa sg13_lv_nmos w=4u l=0.5u
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xrcp    ncp vcp vssa rhigh w=2u l=120u
+xrcp    ncp vcp vssa rhigh w=2u l=150u
 xmcp    ncp ncp vdda vdda sg13_lv_pmos w=2u l=0.25u
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 

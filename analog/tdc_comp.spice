@@ -23,9 +23,13 @@ xrl1n   vdda outn1 vssa rhigh w=0.5u l=68u
 * 100 fF, ten times the second-stage input, top plate on the floating side
 xccp    pap  outp1 cap_cmim w=8.11u l=8.11u
 xccn    pan  outn1 cap_cmim w=8.11u l=8.11u
-* minimum switches, charge injection common to both sides
-xmsp    pap  az_en mid vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmsn    pan  az_en mid vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Transmission gates, because mid sits at vdda/2 where an NMOS alone had
+* no drive left at ss_cold. Injection is common to both sides.
+xazb    azb  az_en vdda vssa sg13g2_inv_1
+xmsp    pap  az_en mid vssa sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsn    pan  az_en mid vssa sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmspp   pap  azb   mid vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsnp   pan  azb   mid vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * reset level at half supply, 2 uA
 xrm1    vdda mid vssa rhigh w=0.5u l=100u
 xrm2    mid  vssa vssa rhigh w=0.5u l=100u

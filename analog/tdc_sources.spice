@@ -21,11 +21,12 @@ xmdn8   idn  vbn vssa vssa sg13_lv_nmos w=20u l=30u as=6.8p ad=6.8p ps=40.68u pd
 xmst    ist  vbn vssa vssa sg13_lv_nmos w=20u l=30u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * ---- stretch node balance --------------------------------------------------
-* The down cascode's source moves by about 4 % of the cf swing while a window
-* is open, so the charge of the idn node costs cf that much of its current.
-* The stretch cascode is an identical finger, so four times the idn node's
-* junctions on ist give cst the same loss in proportion. Drain and source are
-* both on ist, so the copies do not leak.
+* A cascode's source moves by about 4 % of its drain's swing, so while a
+* window is open the charge of idn or iup costs cf part of its current, about
+* 10 fF of apparent load on cf (ledger bench). The stretch cascode is a finger
+* of the down cascode, so junction copies on ist that hold four times the
+* mean of the idn and iup loads give cst the same loss in proportion. Drain
+* and source are both on ist, so the copies do not leak.
 xmjs1   ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmjs2   ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmjs3   ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
@@ -42,6 +43,20 @@ xmjs13  ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u
 xmjs14  ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmjs15  ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmjs16  ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmjs17  ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmjs18  ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmjs19  ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmjs20  ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmjs21  ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmjs22  ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmjs23  ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmjs24  ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmjs25  ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmjs26  ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmjs27  ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmjs28  ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmjs29  ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmjs30  ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmjsc   ist  vssa ist  vssa sg13_lv_nmos w=13u l=0.13u as=4.42p ad=4.42p ps=26.68u pd=26.68u
 xwnst   ist  vssa cparasitic c=40f
 

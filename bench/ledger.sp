@@ -43,6 +43,21 @@ xsw     vdda vssa vcn vcp iup idn ist vchg cf cst up_en dn_en st_en pre_en
 xcap    cf cst vssa tdc_caps
 xcmp    vdda vssa vbn vcn cst cf clk az_en cmp tdc_comp
 
+* ---- cf with a window open ------------------------------------------------------------
+* Copies of the sources and switches with the down or the up window open into
+* a node of their own. A mirror drain moves with the node under its cascode
+* and takes part of the current, which the node sees as capacitance.
+vcfd    cfd   0 pwl(0 {vch} {t0} {vch} {t0+tleg} {vch-swing} {t0+2*tleg} {vch})
+vcfu    cfu   0 pwl(0 {vch} {t0} {vch} {t0+tleg} {vch-swing} {t0+2*tleg} {vch})
+vcsh    csth  0 {vch}
+vwon    won   0 {vdd}
+xsrcd   vdda vssa vbn vcn vbp vcp iupd idnd istd tdc_sources
+xswd    vdda vssa vcn vcp iupd idnd istd vchg cfd csth vssa won vssa vssa
++ tdc_switches
+xsrcu   vdda vssa vbn vcn vbp vcp iupu idnu istu tdc_sources
+xswu    vdda vssa vcn vcp iupu idnu istu vchg cfu csth won vssa vssa vssa
++ tdc_switches
+
 * ---- element copies on nodes of their own ---------------------------------------------
 * Sizes as in the blocks. The comparator copy is driven on both inputs, so it
 * stays balanced as it is at both end states.
@@ -110,6 +125,9 @@ xes8    es8  vssa cap_cmim w=3u l=3u
 .control
 set num_threads=1
 option method=gear reltol=1e-4
+* A 1 TOhm shunt on every node lets the operating point converge; its
+* current is steady, so the triangle cancels it.
+option rshunt=1e12
 tran 0.2n 500n
 
 * ---- end-state capacitance of each source's node, in fF ----------------------------
@@ -117,7 +135,7 @@ let ta = t0
 let tb = t0 + tleg
 let tc = t0 + 2*tleg
 let k = 1e15/(2*swing)
-foreach src vcf vcst vef1 vef2 vef3 vef4 vef5 vef6 ves1 ves2 ves3 ves4 ves5 ves6 ves7 ves8
+foreach src vcf vcst vcfd vcfu vef1 vef2 vef3 vef4 vef5 vef6 ves1 ves2 ves3 ves4 ves5 ves6 ves7 ves8
   let ii = i($src)
   meas tran qdown integ ii from=$&ta to=$&tb
   meas tran qup integ ii from=$&tb to=$&tc
@@ -131,6 +149,12 @@ let cf_par = c_vcf - c_vef1
 let cst_par = c_vcst - c_ves1
 let untracked = cst_par - 4*cf_par
 let ratio = c_vcst/c_vcf
+let cfsw = c_vef2 + c_vef3 + c_vef4 + c_vef6
+let ftdn = c_vcfd - cfsw
+let ftup = c_vcfu - cfsw
+let ftmean = (ftdn + ftup)/2
+let window = cst_par - 4*(cf_par + ftmean)
+let ftst = c_vcst - cst_sum
 echo "cf_mim_ff = $&c_vef1"
 echo "cf_down_cascode_ff = $&c_vef2"
 echo "cf_up_cascode_ff = $&c_vef3"
@@ -153,5 +177,9 @@ echo "cf_parasitic_ff = $&cf_par"
 echo "cst_parasitic_ff = $&cst_par"
 echo "untracked_ff = $&untracked"
 echo "cap_ratio = $&ratio"
+echo "cf_down_feedthrough_ff = $&ftdn"
+echo "cf_up_feedthrough_ff = $&ftup"
+echo "cst_stretch_node_ff = $&ftst"
+echo "untracked_window_ff = $&window"
 .endc
 .end

@@ -95,11 +95,14 @@ real-number model, and "now" one that runs in CI today.
        metastability term of the model and a known limit in the datasheet.
      - Model: code-density run with the term on, and the datasheet note.
 
-2. Cases found later
-====================
+2. Review of the changes after the first cut
+============================================
 
-The cases below were raised after the plan's review, by reading the plan. Each
-was checked against the circuit as built.
+The first cut was measured, the plan was changed (scale, capacitor balance,
+the up-idle node, the stretch bench and overlapping windows), and the changes
+were reviewed by reading. The table below lists those findings with the run
+that now covers each. "CI" marks a bench that `signoff run signoff/tdc.toml`
+runs at tt, ss_cold and ff_hot; "record" marks a make target outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -111,6 +114,83 @@ was checked against the circuit as built.
      - Fix
      - Covered by
    * - 9
+     - At tt cf carried about 28 fF and cst about 49 fF of MOS and wire
+       parasitics, so the capacitor ratio was 3.72 and the stretch factor
+       29.8 with the currents exactly 8 to 1. The MIM corner moved the units
+       and not the MOS parasitics, and the replica gates on cst were
+       bootstrapped by the comparator's tail.
+     - serious
+     - Capacitors and currents scaled by 2.5 (250 fF units, 18.75 and 2.34 uA),
+       every device on cf copied four times on cst in the same bias state,
+       the bootstrapped replicas removed, a 14 fF MIM make-up for the
+       comparator's own input load.
+     - CI: stretch bench (stretch_factor) at every corner. Record: `make
+       ledger`, the end-state ledger at tt, ss_cold with cap_wcs and ff_hot
+       with cap_bcs (doc/capacitor_ledger.rst).
+   * - 10
+     - The two-stage up-idle follower lagged cf by 83 to 191 mV when the back
+       window opened, which added 0.6 to 3.8 LSB that depended on the
+       interval.
+     - serious
+     - Every source is steered at its cascode gates, so the node that touches
+       cf is always at cf and the follower is gone.
+     - CI: stretch bench (tff_shift_lsb) and the main bench's conversion with
+       its stop 0.75 ns after the front window. The follower's phase-margin
+       row has no circuit left to judge and stays in the pending list.
+   * - 11
+     - The calibration and offset conversions (N = 1) overlap their windows
+       and longer intervals do not, and at tt intervals from 17 to 250 ns
+       read +4 to +5 LSB after the offset.
+     - serious
+     - Cascode steering leaves no node that jumps when a window opens, so both
+       kinds of conversion see the same charge.
+     - CI: main bench, conversions of 17.5 ns and 249.875 ns beside the
+       offset conversion, at every corner.
+   * - 12
+     - A ledger taken from slopes overstates cf by 3.5 to 5.5 fF, because the
+       down switch's channel and the comparator's overlap return their
+       charge before the decision.
+     - serious
+     - The ledger triangles each node between its two end states, so only
+       charge that stays counts.
+     - Record: `make ledger`. CI: the stretch bench, whose fitted stretch
+       factor is the end-state figure.
+   * - 13
+     - MIM make-up moves with the cap corner while MOS parasitics do not, and
+       65 fF of it would move by 6.5 fF.
+     - serious
+     - Make-up limited to the 14 fF that stands for the comparator input; the
+       rest is balanced by copies of the same kind.
+     - Record: `make ledger` at ss_cold (cap_wcs) and ff_hot (cap_bcs).
+   * - 14
+     - A follower's lag differs between a stop during the front ramp and a
+       stop long after it.
+     - costs margin
+     - No follower (finding 10).
+     - CI: main bench, as finding 11.
+   * - 15
+     - The stretch-factor split had no reserve once 4 fF of untracked
+       parasitic was counted.
+     - costs margin
+     - Untracked budget of 0.3 % of Cst, 6 fF at the new scale.
+     - Record: `make ledger`; CI: the stretch bench at every corner.
+
+3. Cases found later
+====================
+
+The case below was raised after the plan's review, by reading the plan, and
+was checked against the circuit as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
      - About 170 pF of gate on vbn charges from 10 uA, so a reset released
        soon after power-up runs the calibration with the sources still
        settling and stores a wrong K. A short reset in a conversion left no

@@ -1,22 +1,36 @@
-# Heasly
+Heasly is a triple-slope time-stretching time-to-digital converter for IHP SG13G2 with 1.2 V sg13_lv devices. It converts the interval between a start and a stop edge into a 13-bit code of 125 ps over 1 us, from a 250 MHz clock.
 
-Heasly is a triple-slope time-stretching time-to-digital converter for IHP SG13G2 with 1.2 V sg13_lv devices. It converts the interval between a start and a stop edge into a 13-bit code of 125 ps over 1 us, from a 250 MHz clock. A coarse counter counts whole clock periods, and one stretcher measures the fractions of a period at both ends, stretched by 32 and counted by the same clock.
+```
+  iref 10 uA
+      |
+ +----------+ vbn vcn vbp vcp  +--------------------------- tdc_core ----------------------------+
+ | tdc_bias |----------------->| tdc_sources --idn,iup,ist--> tdc_switches ==cf,cst==> tdc_caps  |
+ +----------+                  |   (each source steered at its twin cascode gates, dumps on vchg)|
+ +----------+ vchg             |                                  |                             |
+ | tdc_vbuf |----------------->|------- precharge and dumps -------+    inn=cf, inp=cst          |
+ +----------+                  |                                     tdc_comp (offset stored)   |
+                               +---------------------^------------------------|-----------------+
+                                   up_en dn_en st_en pre_en az_en, clk        | cmp
+  start stop clk rst_n cal --> input buffers --> tdc_logic (SystemVerilog, d_cosim) <+
+                                        --> code[12:0] valid discard overrange ready offset[7:0]
+```
+
+A coarse counter counts whole clock periods, and one stretcher measures the fractions of a period at both ends, stretched by 32 and counted by the same clock.
 
 ## 1 Design
 
-The front fine time, from the start edge to the second clock edge after it, discharges Cf (200 fF) at I_dn (7.5 uA). The back fine time, from the stop edge to the next clock edge, recharges it at I_up. Cst (800 fF) then runs down from Vchg at I_st (I_dn / 8) until the comparator finds it below Cf, while the clock counts the ramp. The stretch factor is (Cst / Cf)(I_dn / I_st) = 32, so one count of the ramp is one LSB. The logic forms the code 32 (N - 1) + F less the offset K that a calibration conversion after reset stores, and discards intervals shorter than a period.
+The front fine time, from the start edge to the second clock edge after it, discharges Cf (500 fF) at I_dn (18.75 uA). The back fine time, from the stop edge to the next clock edge, recharges it at I_up. Cst (2 pF) then runs down from Vchg at I_st (I_dn / 8) until the comparator finds it below Cf, while the clock counts the ramp. The stretch factor is (Cst / Cf)(I_dn / I_st) = 32, so one count of the ramp is one LSB. The logic forms the code 32 (N - 1) + F less the offset K that a calibration conversion after reset stores, and discards intervals shorter than a period.
 
 The blocks are listed below. Each analog block is one hand-written SPICE subcircuit in analog/, and the logic is SystemVerilog in rtl/, co-simulated in ngspice through d_cosim and Verilator.
 
 | Block        | Function |
 |--------------|----------|
 | tdc_bias     | 10 uA reference into an NMOS diode, low-voltage cascode biases for NMOS and PMOS |
-| tdc_sources  | cascoded I_up (PMOS mirror fed by 8 NMOS units), I_dn (8 units) and I_st (1 unit) |
-| tdc_switches | steering pairs, up-idle follower, precharge switches, drivers from sg13g2 cells |
-| tdc_caps     | cap_cmim units of 100 fF, Cf 2 and Cst 8, in a ring of dummies |
+| tdc_sources  | mirror devices of I_up (PMOS mirror fed by 8 NMOS units), I_dn (8 units) and I_st (1 unit), 2.34 uA a unit |
+| tdc_switches | twin steering cascodes for each source with their gate drivers, precharge switches, cst copies of the cf devices |
+| tdc_caps     | cap_cmim units of 250 fF, Cf 2 and Cst 8, a small Cst make-up, in a ring of dummies |
 | tdc_comp     | NMOS preamplifier with output offset storage, latch on the falling clock edge |
 | tdc_vbuf     | poly divider to 0.70 VDDA and a two-stage Miller OTA driving Vchg |
-| tdc_follower | follower that holds the up-idle node at the Cf voltage |
 | tdc_core     | sources, switches, caps and comparator, the block to be drawn |
 | tdc          | the whole converter with input buffers and the logic |
 | tdc_logic    | splitter, sequencer, counters, code combination and discard |
@@ -32,6 +46,9 @@ The commands are listed below.
 | `make check` | the test command: logic library, logic and loop-gain tests, `signoff run` on every configuration, then the pending list |
 | `make test` | logic library for d_cosim, Icarus test of tdc_logic, pytest |
 | `make sim-main CORNER=tt` | one bench at one corner through `signoff sim` (any bench name after `sim-`) |
+| `make ledger` | capacitor ledger of cf and cst at the three corners, outside CI |
+| `make crossings` | each block's shortest bench at the crossed corners, outside CI |
+| `make early-reset` | whole circuit with reset released 2 us after power-up, outside CI |
 | `.ci/run` | what CI runs: tools, Python packages, `make clean` and `make check` |
 
 ## 3 Results
