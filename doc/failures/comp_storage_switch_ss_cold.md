@@ -24,5 +24,9 @@ end of precharge fell to 0.3 to 1.0 mV at ss_cold, and the bench gave delays
 of 6.65, 6.94 and 6.57 ns and offsets of -1.31, -0.93 and -0.39 mV (spreads
 0.38 ns and 0.92 mV). At tt it gave 4.40, 4.43 and 4.35 ns and -0.30, -0.24
 and -0.14 mV, so the delay rose by about 0.4 ns with the added capacitance on
-pap and pan. The spread at ss_cold is still above the budget, so the switch
-alone does not close this, and the change is not in analog/tdc_comp.spice.
+pap and pan. The spread at ss_cold is still above the 0.25 ns and 0.3 mV of the plan's
+budget, but the transmission gates remove the memory from one conversion to
+the next, and tdc_comp now uses them. With them the stretch bench gave
+sf = 32.00 at ss_cold against 32.37 before (`signoff sim signoff/tdc.toml
+stretch --corner ss_cold --samples 0`), and the main bench met every row at
+ss_cold.
