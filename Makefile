@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG ?= signoff/tdc.toml
 CORNER ?= tt
 
-.PHONY: all cosim test check sim-main signoff clean
+.PHONY: all cosim test check sim-main signoff crossings early-reset ledger clean
 
 all: cosim
 
@@ -43,6 +43,26 @@ check: test
 	echo "==== signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status
+
+# ---- records outside CI --------------------------------------------------------
+# Each block's shortest bench at the crossed corners. doc/crossings.md keeps
+# the table of the last run.
+crossings:
+	status=0; \
+	signoff sim signoff/crossings/crossings.toml stretch vbuf noise updown comp \
+	    --samples 0 -j 2 --out build/crossings || status=$$?; \
+	cat build/crossings/spec/table.md; \
+	exit $$status
+
+# Capacitor ledger of cf and cst at the three corners of the limits file,
+# kept as a table in doc/capacitor_ledger.rst.
+ledger:
+	signoff sim $(CONFIG) ledger --samples 0 --out build/ledger
+	cat build/ledger/spec/table.md
+
+# Whole circuit at tt with reset released before the bias settles.
+early-reset: cosim
+	signoff sim $(CONFIG) early_reset --corner tt --samples 0 --out build/early_reset
 
 clean:
 	rm -rf build

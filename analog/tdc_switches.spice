@@ -47,7 +47,8 @@ xmguvn  guv   upb  vcp  vssa sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68
 * gate holds the step to 1 mV, and the bias recovers between conversions.
 xmcvcn  vssa  vcn  vssa vssa sg13_lv_nmos w=26u l=26u as=8.84p ad=8.84p ps=52.68u pd=52.68u
 xmcvcp  vdda  vcp  vdda vdda sg13_lv_pmos w=26u l=26u as=8.84p ad=8.84p ps=52.68u pd=52.68u
-* The dumps swing the current into vchg by 19 uA when a window opens.
+* The dumps swing the current into vchg by 19 uA when a window opens. The
+* precharge buffer's loop also needs at least 3 pF here with precharge off.
 xmcvch  vssa  vchg vssa vssa sg13_lv_nmos w=20u l=20u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * ---- down steering cascodes ---------------------------------------------------

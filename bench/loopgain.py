@@ -4,6 +4,8 @@
 # ----------------------------------------------------------------------------
 # Each file is one complex vector from wrdata (frequency, real, imaginary). The
 # loop gain carries the sign of negative feedback, so it starts near 0 degrees.
+# A run whose operating point came from ngspice's transient fallback gives no
+# figure, because its small-signal results rest on an unchecked point.
 
 import math
 import os
@@ -13,13 +15,26 @@ import numpy as np
 
 # ---- data files of each bench ------------------------------------------------
 LOOPS = {
-    "vbuf":     ("vbuf_on.dat", "vbuf_off.dat"),
-    "follower": ("follower.dat",),
+    "vbuf": ("vbuf_on.dat", "vbuf_off.dat", "vbuf_front.dat", "vbuf_back.dat"),
 }
+
+
+# ---- ngspice's note when every static method has failed ---------------------
+FALLBACK = "Transient op started"
 
 
 class LoopGainError(Exception):
     pass
+
+
+def check_log(path):
+    """Raise if the deck's log is missing or shows the transient fallback."""
+    if not os.path.isfile(path):
+        raise LoopGainError(f"{path}: no such file")
+    with open(path, errors="replace") as log:
+        for number, line in enumerate(log, 1):
+            if FALLBACK in line:
+                raise LoopGainError(f"{path}:{number}: operating point from the transient fallback")
 
 
 def read_loop(path):
@@ -103,7 +118,12 @@ def main(argv):
         print("loopgain: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
 
-    # judge every file before printing any figure
+    # judge the log and every file before printing any figure
+    try:
+        check_log(os.path.join(folder, "run.log"))
+    except LoopGainError as error:
+        print(f"loopgain: {error}", file=sys.stderr)
+        return 1
     results = []
     for bench in argv[1:]:
         if bench not in LOOPS:

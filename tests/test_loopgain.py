@@ -122,25 +122,50 @@ def test_no_crossing_fails():
 
 # ---- files and command line ------------------------------------------------------
 
-def test_script_prints_each_margin(tmp_path):
+# one analytic loop for each file of the vbuf bench, each with its own margin
+VBUF_LOOPS = {
+    "vbuf_on.dat":    (1000.0, (1e4, 2e7)),
+    "vbuf_off.dat":   (1000.0, (1e4, 1e8)),
+    "vbuf_front.dat": (500.0, (1e4, 2e7)),
+    "vbuf_back.dat":  (2000.0, (1e4, 5e7)),
+}
+
+CLEAN_LOG = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+
+
+def write_bench(folder, log=CLEAN_LOG):
     freq = sweep()
-    write_loop(tmp_path / "vbuf_on.dat", freq, poles_loop(freq, *TWO_POLE))
-    write_loop(tmp_path / "vbuf_off.dat", freq[::-1], poles_loop(freq, 1000.0, (1e4, 1e8))[::-1])
+    for name, loop in VBUF_LOOPS.items():
+        # written from the top down, as the script must sort them
+        write_loop(folder / name, freq[::-1], poles_loop(freq, *loop)[::-1])
+    if log is not None:
+        (folder / "run.log").write_text(log)
+
+
+def test_script_prints_each_margin(tmp_path):
+    write_bench(tmp_path)
     result = run_script(tmp_path, "vbuf")
     assert result.returncode == 0, result.stderr
     lines = result.stdout.split("\n")
     values = [float(line.split("=")[1]) for line in lines if line.startswith("pm_deg = ")]
-    assert values[0] == pytest.approx(exact_margin(*TWO_POLE)[0], abs=0.2)
-    assert values[1] == pytest.approx(exact_margin(1000.0, (1e4, 1e8))[0], abs=0.2)
-    assert len(values) == 2
+    assert len(values) == len(VBUF_LOOPS)
+    for value, loop in zip(values, VBUF_LOOPS.values()):
+        assert value == pytest.approx(exact_margin(*loop)[0], abs=0.2)
 
 
 def test_missing_file_fails(tmp_path):
-    freq = sweep()
-    write_loop(tmp_path / "vbuf_on.dat", freq, poles_loop(freq, *TWO_POLE))
+    write_bench(tmp_path)
+    (tmp_path / "vbuf_front.dat").unlink()
     result = run_script(tmp_path, "vbuf")
     assert result.returncode != 0
-    assert "vbuf_off.dat" in result.stderr
+    assert "vbuf_front.dat" in result.stderr
+    assert "pm_deg" not in result.stdout
+
+
+def test_unknown_bench_fails(tmp_path):
+    write_bench(tmp_path)
+    result = run_script(tmp_path, "follower")
+    assert result.returncode != 0
     assert "pm_deg" not in result.stdout
 
 
@@ -151,16 +176,38 @@ def test_missing_file_fails(tmp_path):
     "",
 ])
 def test_garbled_file_fails(tmp_path, text):
-    (tmp_path / "follower.dat").write_text(text)
-    result = run_script(tmp_path, "follower")
+    write_bench(tmp_path)
+    (tmp_path / "vbuf_back.dat").write_text(text)
+    result = run_script(tmp_path, "vbuf")
     assert result.returncode != 0
     assert result.stderr
     assert "pm_deg" not in result.stdout
 
 
 def test_swapped_sign_file_fails(tmp_path):
+    write_bench(tmp_path)
     freq = sweep()
-    write_loop(tmp_path / "follower.dat", freq, -poles_loop(freq, *TWO_POLE))
-    result = run_script(tmp_path, "follower")
+    write_loop(tmp_path / "vbuf_off.dat", freq, -poles_loop(freq, *TWO_POLE))
+    result = run_script(tmp_path, "vbuf")
     assert result.returncode != 0
+    assert "pm_deg" not in result.stdout
+
+
+# ---- operating point ---------------------------------------------------------------
+
+def test_transient_fallback_fails(tmp_path):
+    log = CLEAN_LOG + ("Warning: source stepping failed\nNote: Transient op started\n"
+                       "Note: Transient op finished successfully\n")
+    write_bench(tmp_path, log=log)
+    result = run_script(tmp_path, "vbuf")
+    assert result.returncode != 0
+    assert "transient fallback" in result.stderr
+    assert "pm_deg" not in result.stdout
+
+
+def test_missing_log_fails(tmp_path):
+    write_bench(tmp_path, log=None)
+    result = run_script(tmp_path, "vbuf")
+    assert result.returncode != 0
+    assert "run.log" in result.stderr
     assert "pm_deg" not in result.stdout
