@@ -6,13 +6,17 @@ PYTHON ?= python3
 CONFIG ?= signoff/tdc.toml
 CORNER ?= tt
 
-.PHONY: all cosim test check sim-main signoff crossings early-reset ledger clean
+.PHONY: all cosim layout test check sim-main signoff crossings ledger clean
 
 all: cosim
 
 # ---- logic library for d_cosim ---------------------------------------------
 cosim:
 	$(MAKE) -C rtl cosim
+
+# ---- drawn core, written to build/layout/tdc_core.gds ------------------------------
+layout:
+	klayout -zz -r layout/tdc_core.py
 
 # ---- unit tests --------------------------------------------------------------
 test: cosim
@@ -27,13 +31,13 @@ sim-%: cosim
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 # ---- whole sign-off --------------------------------------------------------------
-signoff: cosim
+signoff: cosim layout
 	signoff run $(CONFIG)
 
 # ---- everything CI runs -------------------------------------------------------------
 # SIGNOFF OPEN (every open row on the pending list) exits 0, FAIL and ERROR
 # stop the run after the pending list is printed.
-check: test
+check: test layout
 	status=0; \
 	for config in signoff/*.toml; do \
 	    case "$$config" in *.limits.toml) continue ;; esac; \
@@ -59,10 +63,6 @@ crossings:
 ledger:
 	signoff sim $(CONFIG) ledger --samples 0 --out build/ledger
 	cat build/ledger/spec/table.md
-
-# Whole circuit at tt with reset released before the bias settles.
-early-reset: cosim
-	signoff sim $(CONFIG) early_reset --corner tt --samples 0 --out build/early_reset
 
 clean:
 	rm -rf build

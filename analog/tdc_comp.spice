@@ -71,11 +71,4 @@ xsrp    q    sn   qb   vdda vssa sg13g2_nor2_1
 xsrn    qb   sp   q    az_en vdda vssa sg13g2_nor3_1
 xbuf    out  q    vdda vssa sg13g2_buf_1
 
-* ---- estimated wire loads ---------------------------------------------------
-xwop    outp1 vssa cparasitic c=2f
-xwon    outn1 vssa cparasitic c=2f
-xwpap   pap   vssa cparasitic c=2f
-xwpan   pan   vssa cparasitic c=2f
-xwclk   clkb  vssa cparasitic c=2f
-
 .ends tdc_comp

@@ -58,7 +58,6 @@ xmjs28  ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u
 xmjs29  ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmjs30  ist  vssa ist  vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmjsc   ist  vssa ist  vssa sg13_lv_nmos w=13u l=0.13u as=4.42p ad=4.42p ps=26.68u pd=26.68u
-xwnst   ist  vssa cparasitic c=40f
 
 * ---- source end dummies --------------------------------------------------
 xmxn1   vssa vssa vssa vssa sg13_lv_nmos w=20u l=30u as=6.8p ad=6.8p ps=40.68u pd=40.68u
@@ -86,10 +85,5 @@ xmpdc   pgate vcp npd  vdda sg13_lv_pmos w=5u l=0.25u as=1.7p ad=1.7p ps=10.68u 
 * ---- mirror end dummies ----------------------------------------------------
 xmpx1   vdda vdda vdda vdda sg13_lv_pmos w=110u l=5u as=37.4p ad=37.4p ps=220.68u pd=220.68u
 xmpx2   vdda vdda vdda vdda sg13_lv_pmos w=110u l=5u as=37.4p ad=37.4p ps=220.68u pd=220.68u
-
-* ---- estimated wire loads ---------------------------------------------------
-xwndn   idn   vssa cparasitic c=10f
-xwnfd   nfd   vssa cparasitic c=10f
-xwpg    pgate vssa cparasitic c=10f
 
 .ends tdc_sources

@@ -90,12 +90,4 @@ xmbp2   cst   vdda iup  vdda sg13_lv_pmos w=5u l=0.25u as=1.7p ad=1.7p ps=10.68u
 xmbp3   cst   vdda iup  vdda sg13_lv_pmos w=5u l=0.25u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmbp4   cst   vdda iup  vdda sg13_lv_pmos w=5u l=0.25u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
-* ---- estimated wire loads ---------------------------------------------------
-xwcf    cf    vssa cparasitic c=5f
-xwcst   cst   vssa cparasitic c=20f
-xwgdc   gdc   vssa cparasitic c=2f
-xwgdv   gdv   vssa cparasitic c=2f
-xwguc   guc   vssa cparasitic c=2f
-xwguv   guv   vssa cparasitic c=2f
-
 .ends tdc_switches

@@ -2,17 +2,18 @@
 * ----------------------------------------------------------------------------
 * main.sp   whole TDC from power-up through seven conversions
 * ----------------------------------------------------------------------------
-* Supplies and reference ramp from zero over 1 us, and reset is held until the
-* bias has settled. The clock starts 1 us before reset is released, to keep
-* the settling cheap to simulate. Conversion k starts at phase
+* Supplies and reference ramp from zero over 1 us, and reset is released 2 us
+* after the start of the ramp, long before the sources settle. The logic
+* holds ready low for 2048 periods after reset, then calibrates, so the first
+* conversion comes 8.8 us after the release. Conversion k starts at phase
 * ph(k) after clock edge b(k) and lasts d(k).
 
 .param per  = 4n
 .param tr   = 100p
 .param tclk = {trst - 1u}
-.param trst = 10u
+.param trst = 2u
 .param slot = 500n
-.param b1   = {trst + 600n}
+.param b1   = {trst + 8.8u}
 .param b2   = {b1 + slot}
 .param b3   = {b1 + 2*slot}
 .param b4   = {b1 + 3*slot}

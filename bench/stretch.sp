@@ -98,7 +98,9 @@ xcore   vdda vssa vbn vcn vbp vcp vchg up_en dn_en st_en pre_en az_en clk cmp
 set num_threads=1
 option method=gear reltol=1e-4
 save v(xcore.xcmp.pap) v(xcore.xcmp.pan)
-tran 20p $&tend 0 1n
+* A 0.5 ns step limit carries the latch through its reset edges, where
+* 1 ns stopped with a step too small at tt.
+tran 20p $&tend 0 0.5n
 let vdec = v(xcore.xcmp.pap) - v(xcore.xcmp.pan)
 
 * ---- decision time after each ramp start ----------------------------------------

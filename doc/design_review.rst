@@ -196,9 +196,12 @@ was checked against the circuit as built.
        settling and stores a wrong K. A short reset in a conversion left no
        precharge ahead of calibration.
      - serious
-     - After reset the logic runs a full precharge, then the calibration
-       conversion, then a precharge before ready, and retries a calibration
-       that ends in overrange. Reset must be held 10 us after the supplies
-       start to rise, from the power-up settling of the sources.
-     - now: main bench (supplies ramped from zero, reset released at 10 us)
-       and the logic's Icarus test of the sequence after reset.
+     - After reset the logic holds ready low for 2048 clock periods (8.2 us)
+       while the sources settle, then runs a full precharge, the calibration
+       conversion and a precharge before ready, and retries a calibration
+       that ends in overrange. An earlier fix that only asked for reset to be
+       held 10 us failed when reset came early (K = -28, errors of tens of
+       LSB).
+     - CI: main bench, reset released 2 us after the supplies start to rise,
+       at every corner, and the logic's Icarus test that ready stays low
+       through the wait.

@@ -2,7 +2,9 @@
 // tdc_control.sv   sequencer, counters and calibration
 // ----------------------------------------------------------------------------
 
-module tdc_control (
+module tdc_control #(
+  parameter int unsigned NSETTLE = 2048  // periods after reset before the first precharge
+) (
   input  logic       clk,
   input  logic       rst_n,     // reset, synchronously released
   input  logic       cal,       // pin: rising edge while ready asks for a calibration
@@ -29,6 +31,17 @@ module tdc_control (
   localparam int unsigned NARB = 5;    // periods to see a start that beat a cal request
 
   typedef enum logic [2:0] {S_PRE, S_IDLE, S_ARB, S_FIRE, S_CONV} state_t;
+
+  // Power-up settling. The sources take several microseconds to charge the
+  // gates on vbn, and a calibration run before then stores a wrong K that
+  // passes every check of its own, so the first precharge waits NSETTLE
+  // periods after every reset, with ready low.
+  logic [11:0] settle;
+  logic        settled;
+  assign settled = (settle == 12'(NSETTLE));
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)        settle <= '0;
+    else if (!settled) settle <= settle + 12'd1;
   state_t     state;
   logic [4:0] pc;                      // precharge / arbitration count
   logic       cal_need;                // a calibration conversion is owed
@@ -95,7 +108,7 @@ module tdc_control (
         if (!is_cal && state != S_CONV) stat_clr <= 1'b1;
       end else begin
         case (state)
-          S_PRE: begin
+          S_PRE: if (settled) begin
             pc <= pc + 5'd1;
             if (pc == 5'(NPRE - 2)) begin
               clr      <= 1'b0;        // flags free one period before arming

@@ -138,8 +138,11 @@ module tb_tdc_logic;
     #500 rst_n = 1'b1;
     check(known(), "no X on any output after reset");
 
-    // Calibration after reset, ideal comparator: K = 0.
-    wait_ready(400);
+    // Power-up settling, then calibration after reset, ideal comparator: K = 0.
+    repeat (2000) @(posedge clk);
+    check(ready === 1'b0 && pre_en === 1'b1 && st_en === 0,
+          "ready held low while the sources settle after reset");
+    wait_ready(500);
     check(known(), $sformatf("no X on any output after the reset calibration: %b", outs));
     check(offset === 8'd0, $sformatf("K after reset = %0d, want 0", $signed(offset)));
     check(t_dn_f - t_dn_r == 3 * T / 2 && t_up_f - t_up_r == T / 2,

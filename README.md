@@ -48,7 +48,6 @@ The commands are listed below.
 | `make sim-main CORNER=tt` | one bench at one corner through `signoff sim` (any bench name after `sim-`) |
 | `make ledger` | capacitor ledger of cf and cst at the three corners, outside CI |
 | `make crossings` | each block's shortest bench at the crossed corners, outside CI |
-| `make early-reset` | whole circuit with reset released 2 us after power-up, outside CI |
 | `.ci/run` | what CI runs: tools, Python packages, `make clean` and `make check` |
 
 ## 3 Results
