@@ -66,17 +66,15 @@ vef2    ef2 0 pwl(0 {vch} {t0} {vch} {t0+tleg} {vch-swing} {t0+2*tleg} {vch})
 vef3    ef3 0 pwl(0 {vch} {t0} {vch} {t0+tleg} {vch-swing} {t0+2*tleg} {vch})
 vef4    ef4 0 pwl(0 {vch} {t0} {vch} {t0+tleg} {vch-swing} {t0+2*tleg} {vch})
 vef5    ef5 0 pwl(0 {vch} {t0} {vch} {t0+tleg} {vch-swing} {t0+2*tleg} {vch})
-vef6    ef6 0 pwl(0 {vch} {t0} {vch} {t0+tleg} {vch-swing} {t0+2*tleg} {vch})
 ves1    es1 0 pwl(0 {vch} {t0} {vch} {t0+tleg} {vch-swing} {t0+2*tleg} {vch})
 ves2    es2 0 pwl(0 {vch} {t0} {vch} {t0+tleg} {vch-swing} {t0+2*tleg} {vch})
 ves3    es3 0 pwl(0 {vch} {t0} {vch} {t0+tleg} {vch-swing} {t0+2*tleg} {vch})
 ves4    es4 0 pwl(0 {vch} {t0} {vch} {t0+tleg} {vch-swing} {t0+2*tleg} {vch})
 ves5    es5 0 pwl(0 {vch} {t0} {vch} {t0+tleg} {vch-swing} {t0+2*tleg} {vch})
 ves6    es6 0 pwl(0 {vch} {t0} {vch} {t0+tleg} {vch-swing} {t0+2*tleg} {vch})
-ves7    es7 0 pwl(0 {vch} {t0} {vch} {t0+tleg} {vch-swing} {t0+2*tleg} {vch})
 ves8    es8 0 pwl(0 {vch} {t0} {vch} {t0+tleg} {vch-swing} {t0+2*tleg} {vch})
 
-* cf: Cf units, down cascode, up cascode, precharge switch, comparator, wire
+* cf: Cf units, down cascode, up cascode, precharge switch, comparator
 xef1a   ef1  vssa cap_cmim w=12.86u l=12.86u
 xef1b   ef1  vssa cap_cmim w=12.86u l=12.86u
 xef2    ef2  vssa dnsrc vssa sg13_lv_nmos w=5u l=0.25u ng=8 as=1.1375p ad=0.95p ps=9.89u pd=8.04u
@@ -84,13 +82,12 @@ xef3    ef3  vdda upsrc vdda sg13_lv_pmos w=5u l=0.25u as=1.7p ad=1.7p ps=10.68u
 xef4    ef4  vdda vchg  vdda sg13_lv_pmos w=3.1u l=0.13u as=1.05p ad=1.05p ps=6.88u pd=6.88u
 xef5    vdda vssa vbn vcn ef5p ef5 clk az_en cmpx tdc_comp
 vef5p   ef5p 0 pwl(0 {vch} {t0} {vch} {t0+tleg} {vch-swing} {t0+2*tleg} {vch})
-xef6    ef6  vssa cparasitic c=5f
 * mirror drains under the cascodes, at their idle levels
 vdnsrc  dnsrc 0 0.22
 vupsrc  upsrc 0 {vdd-0.17}
 
 * cst: Cst units and make-up, stretch cascode on, precharge switches, copies,
-* comparator, wire
+* comparator
 xes1a   es1  vssa cap_cmim w=12.86u l=12.86u
 xes1b   es1  vssa cap_cmim w=12.86u l=12.86u
 xes1c   es1  vssa cap_cmim w=12.86u l=12.86u
@@ -115,7 +112,6 @@ xes5c   es5  vdda upsrc vdda sg13_lv_pmos w=5u l=0.25u as=1.7p ad=1.7p ps=10.68u
 xes5d   es5  vdda upsrc vdda sg13_lv_pmos w=5u l=0.25u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xes6    vdda vssa vbn vcn es6 es6n clk az_en cmpy tdc_comp
 ves6n   es6n 0 pwl(0 {vch} {t0} {vch} {t0+tleg} {vch-swing} {t0+2*tleg} {vch})
-xes7    es7  vssa cparasitic c=20f
 xes8    es8  vssa cap_cmim w=3u l=3u
 
 .csparam t0 = {t0}
@@ -135,7 +131,7 @@ let ta = t0
 let tb = t0 + tleg
 let tc = t0 + 2*tleg
 let k = 1e15/(2*swing)
-foreach src vcf vcst vcfd vcfu vef1 vef2 vef3 vef4 vef5 vef6 ves1 ves2 ves3 ves4 ves5 ves6 ves7 ves8
+foreach src vcf vcst vcfd vcfu vef1 vef2 vef3 vef4 vef5 ves1 ves2 ves3 ves4 ves5 ves6 ves8
   let ii = i($src)
   meas tran qdown integ ii from=$&ta to=$&tb
   meas tran qup integ ii from=$&tb to=$&tc
@@ -143,13 +139,13 @@ foreach src vcf vcst vcfd vcfu vef1 vef2 vef3 vef4 vef5 vef6 ves1 ves2 ves3 ves4
 end
 
 * ---- table ---------------------------------------------------------------------------
-let cf_sum = c_vef1 + c_vef2 + c_vef3 + c_vef4 + c_vef5 + c_vef6
-let cst_sum = c_ves1 + c_ves2 + c_ves3 + c_ves4 + c_ves5 + c_ves6 + c_ves7 + c_ves8
+let cf_sum = c_vef1 + c_vef2 + c_vef3 + c_vef4 + c_vef5
+let cst_sum = c_ves1 + c_ves2 + c_ves3 + c_ves4 + c_ves5 + c_ves6 + c_ves8
 let cf_par = c_vcf - c_vef1
 let cst_par = c_vcst - c_ves1
 let untracked = cst_par - 4*cf_par
 let ratio = c_vcst/c_vcf
-let cfsw = c_vef2 + c_vef3 + c_vef4 + c_vef6
+let cfsw = c_vef2 + c_vef3 + c_vef4
 let ftdn = c_vcfd - cfsw
 let ftup = c_vcfu - cfsw
 let ftmean = (ftdn + ftup)/2
@@ -160,14 +156,12 @@ echo "cf_down_cascode_ff = $&c_vef2"
 echo "cf_up_cascode_ff = $&c_vef3"
 echo "cf_precharge_ff = $&c_vef4"
 echo "cf_comparator_ff = $&c_vef5"
-echo "cf_wire_ff = $&c_vef6"
 echo "cst_mim_ff = $&c_ves1"
 echo "cst_stretch_cascode_ff = $&c_ves2"
 echo "cst_precharge_ff = $&c_ves3"
 echo "cst_down_copies_ff = $&c_ves4"
 echo "cst_up_copies_ff = $&c_ves5"
 echo "cst_comparator_ff = $&c_ves6"
-echo "cst_wire_ff = $&c_ves7"
 echo "cst_makeup_ff = $&c_ves8"
 echo "cf_total_ff = $&c_vcf"
 echo "cf_elements_ff = $&cf_sum"

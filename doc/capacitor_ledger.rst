@@ -28,7 +28,8 @@ node (ist) size it to four times the mean of the down and up losses on cf.
 =========
 
 The table below is from `make ledger` (`signoff sim signoff/tdc.toml ledger
---samples 0`) on the schematic of the commit that adds it, with the cap
+--samples 0`) on the schematic of the commit that adds it (the core without
+estimated wire loads, because it is drawn), with the cap
 corners of the limits file (cap_wcs at ss_cold, cap_bcs at ff_hot). Values
 are in fF.
 
@@ -60,20 +61,16 @@ are in fF.
      - 4.92
      - 4.90
      - 4.92
-   * - cf: estimated wire
-     - 5.00
-     - 5.50
-     - 4.50
    * - cf: total, real blocks
-     - 519.07
-     - 569.29
-     - 468.87
+     - 514.07
+     - 563.79
+     - 464.37
    * - cf: down window, mirror-drain loss
-     - 9.73
-     - 9.10
-     - 11.87
+     - 9.23
+     - 8.56
+     - 11.45
    * - cf: up window, mirror-drain loss
-     - 16.08
+     - 16.07
      - 20.34
      - 14.16
    * - cst: 8 MIM units
@@ -104,27 +101,25 @@ are in fF.
      - 13.98
      - 15.33
      - 12.63
-   * - cst: estimated wire
-     - 20.00
-     - 22.00
-     - 18.00
    * - cst: stretch-node loss
-     - 47.37
-     - 47.96
-     - 42.59
+     - 46.18
+     - 46.62
+     - 41.67
    * - cst: total, real blocks
-     - 2123.80
-     - 2326.58
-     - 1917.13
+     - 2102.62
+     - 2303.24
+     - 1898.20
    * - untracked: cst parasitics less four times cf's with the mean window loss
-     - -4.10
-     - -9.46
-     - -10.40
+     - -4.28
+     - -9.72
+     - -10.49
 
 The total of the real blocks on cf equals the sum of its elements at every
 corner, so no element is missing. On cst the difference is the stretch-node
-loss. The untracked part stays within 6 fF at tt and misses by 3.5 and 4.4
-fF at ss_cold and ff_hot. The up window's loss is the least certain line,
+loss. The untracked part stays within 6 fF at tt and misses by 3.7 and 4.5
+fF at ss_cold and ff_hot. The extracted wiring of the drawn core adds about
+39 fF to cf and 156 fF to cst and far more to the mirror drains, which this
+schematic ledger does not hold (doc/failures). The up window's loss is the least certain line,
 because the up cascode runs nearest the edge of saturation at the top of the
 cf range, and the comparator's delay change over the cf range (the comp
 bench) enters the stretch factor but not this table. The stretch bench is
