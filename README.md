@@ -52,22 +52,22 @@ The commands are listed below.
 
 ## 3 Results
 
-The figures below are schematic figures, from `signoff sim signoff/tdc.toml BENCH --corner CORNER --samples 0`. The stretch row is from the sources of the commit that adds this table, where the core has no estimated wire loads because its layout exists. The other rows come from the earlier commits named in the last column, whose core still carried estimated wire loads. The main bench rows were run on the sources of 2c5444e while the precharge buffer was being resized (its final sizes landed in 28681d4), with reset released at 10 us and no settling wait in the logic.
+The figures below are schematic figures from the `.ci/run` on a clean clone of commit cec47a1 (`signoff run signoff/tdc.toml`, build/signoff/tdc/spec/values.csv), in which the core has no estimated wire loads because it is drawn. The mismatch rows are 3-sigma figures of 30 (up/down) and 20 (stretch factor) fixed-seed samples at tt.
 
-| Row | Limit | tt | ss_cold | ff_hot | Sources |
-|-----|-------|----|---------|--------|---------|
-| conversion error (LSB), main | ±1 at tt, ±2 | -1 to 0 | 0 to +1 | -1 to 0 | 2c5444e |
-| offset (LSB), main | reported | 0 | 0 | 0 | 2c5444e |
-| discard, main | 1 | 1 | 1 | 1 | 2c5444e |
-| ready time (ns), main | ≤ 440 | 360.4 | 364.5 | 360.4 | 2c5444e |
-| analog power (mW), main | ≤ 0.5 at tt | 0.157 | 0.133 | 0.181 | 2c5444e |
-| stretch factor, stretch | 31.68 to 32.32 | 31.99 | 31.92 | 31.97 | this commit |
-| Tff shift (LSB), stretch | none | -0.70 | -0.48 | -0.72 | this commit |
-| precharge buffer phase margin (deg), vbuf, least of four states | ≥ 55 | 71.3 | 73.7 | 66.5 | 28681d4 |
-| precision (LSB, estimate from .noise), noise | ≤ 0.2 | 0.069 | 0.061 | 0.087 | 28681d4 |
-| up/down mismatch (%), updown, nominal | ±1 at 3 sigma | -0.25 | -0.54 | -0.14 | 2c5444e |
+| Row | Limit | tt | ss_cold | ff_hot |
+|-----|-------|----|---------|--------|
+| conversion error (LSB), main | ±1 at tt, ±2 | -1 to 0 | -1 to 0 | -1 to 0 |
+| offset (LSB), main | reported | 0 | 0 | 0 |
+| discard, main | 1 | 1 | 1 | 1 |
+| ready time (ns), main, worst | ≤ 440 | 360.4 | 360.5 | 360.4 |
+| analog power (mW), main | ≤ 0.5 at tt | 0.157 | | |
+| stretch factor, stretch | 31.68 to 32.32 | 31.99 | 31.92 | 31.97 |
+| stretch factor under mismatch, 3 sigma of 20 (stretch row) | 31.68 to 32.32 | 29.92 to 34.09 | | |
+| precharge buffer phase margin (deg), vbuf, least of four states | ≥ 55 | 71.4 | 73.7 | 66.5 |
+| precision (LSB, estimate from .noise), noise (stretch row) | ≤ 0.2 | 0.074 | 0.066 | 0.094 |
+| up/down mismatch (%), 3 sigma of 30 (stretch row) | ±1 | -0.76 to 0.33 | | |
 
-The drawn core (layout/tdc_core.py, doc/layout_tdc_core.png) passes DRC and LVS and its planted open Cst unit is caught, but its stretch factor on the extracted netlist misses (34.06, 34.82 and 32.41, from `signoff sim signoff/tdc_core.toml stretch`; doc/failures), so signoff/tdc.toml still simulates the core's schematic. The capacitor ledger is in doc/capacitor_ledger.rst and the split of the main bench's errors in doc/error_split.rst. The model, the logic bench, the reset test, the OpenROAD flow, the datasheet and the two-channel version are not built yet. Every open item is listed in signoff/pending.
+The drawn core (layout/tdc_core.py, doc/layout_tdc_core.png) passes DRC and LVS and its planted open Cst unit is caught, but its stretch factor on the extracted netlist misses (34.06, 34.82 and 32.41, from `signoff sim signoff/tdc_core.toml stretch`; doc/failures), so signoff/tdc.toml still simulates the core's schematic. The stretch factor under mismatch misses its 3-sigma bound (a stretch row, which gates nothing); its cause, among the one-to-eight source ratio, the comparator's stored offset and the balance copies, was not isolated. The capacitor ledger is in doc/capacitor_ledger.rst and the split of the main bench's errors in doc/error_split.rst. The model, the logic bench, the reset test, the OpenROAD flow, the datasheet and the two-channel version are not built yet. Every open item is listed in signoff/pending.
 
 ## 4 Files
 
