@@ -43,8 +43,9 @@ adac    [d_pre_l d_az_l d_dn_l d_up_l d_st_l d_ready d_valid d_discard d_overran
 * ---- logic output cells into the core ----------------------------------------------
 xbpre   pre_en pre_l vddd vssa sg13g2_buf_1
 xbaz    az_en  az_l  vddd vssa sg13g2_buf_1
-xbdn    dn_en  dn_l  vddd vssa sg13g2_buf_1
-xbup    up_en  up_l  vddd vssa sg13g2_buf_1
+* the window enables carry the core's wiring and fourfold inverters
+xbdn    dn_en  dn_l  vddd vssa sg13g2_buf_4
+xbup    up_en  up_l  vddd vssa sg13g2_buf_4
 xbst    st_en  st_l  vddd vssa sg13g2_buf_1
 
 .ends tdc

@@ -21,10 +21,6 @@ xcst6  cst  vssa cap_cmim w=12.86u l=12.86u
 xcst7  cst  vssa cap_cmim w=12.86u l=12.86u
 xcst8  cst  vssa cap_cmim w=12.86u l=12.86u
 
-* ---- Cst make-up -------------------------------------------------------------
-* three times the comparator input's own load, which the pair carries on cf
-xcmk   cst  vssa cap_cmim w=3u l=3u
-
 * ---- dummy ring ---------------------------------------------------------------
 xcd1   vssa vssa cap_cmim w=12.86u l=12.86u
 xcd2   vssa vssa cap_cmim w=12.86u l=12.86u

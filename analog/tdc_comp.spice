@@ -5,19 +5,21 @@
 .subckt tdc_comp vdda vssa vbn vcn inp inn clk az_en out
 
 * ---- preamplifier --------------------------------------------------------
-* 2 um2 pair in weak inversion, 1 uA a side, keeps 0.12 V on the tail at
-* 0.456 V common mode (ss_cold)
+* 2 um2 pair near weak inversion at 4 uA a side
 xm1p    dn1   inp  tail1 vssa sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm1n    dp1   inn  tail1 vssa sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * cascodes on vdda hold the pair drains still over the input range, so the
 * output resistance and time constant do not move with common mode
 xm1cp   outn1 vdda dn1  vssa sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm1cn   outp1 vdda dp1  vssa sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* tail 2 uA from vbn, long L for output resistance, no cascode for headroom
-xmt1    tail1 vbn  vssa  vssa sg13_lv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* 200 kOhm loads set gain and time constant
-xrl1p   vdda outp1 vssa rhigh w=0.5u l=68u
-xrl1n   vdda outn1 vssa rhigh w=0.5u l=68u
+* tail 8 uA from vbn, long L for output resistance, no cascode for headroom
+xmt1    tail1 vbn  vssa  vssa sg13_lv_nmos w=32u l=10u as=10.88p ad=10.88p ps=64.68u pd=64.68u
+* 50 kOhm loads keep the gain near 6 with a time constant that the drawn
+* wiring on outp1 and pap (about 40 and 60 fF) holds near 4 ns. With
+* 200 kOhm at 1 uA the extracted preamplifier lagged the ramp by 23 to 31 ns
+* at ss_cold, by an amount that changed with the residual.
+xrl1p   vdda outp1 vssa rhigh w=0.5u l=17u
+xrl1n   vdda outn1 vssa rhigh w=0.5u l=17u
 
 * ---- offset storage ---------------------------------------------------------
 * 100 fF, ten times the second-stage input, top plate on the floating side
@@ -41,9 +43,9 @@ xm2p    dn2   pap  tail2 vssa sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68
 xm2n    dp2   pan  tail2 vssa sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm2cp   outn2 vdda dn2  vssa sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm2cn   outp2 vdda dp2  vssa sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmt2    tail2 vbn  vssa  vssa sg13_lv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xrl2p   vdda outp2 vssa rhigh w=0.5u l=68u
-xrl2n   vdda outn2 vssa rhigh w=0.5u l=68u
+xmt2    tail2 vbn  vssa  vssa sg13_lv_nmos w=32u l=10u as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xrl2p   vdda outp2 vssa rhigh w=0.5u l=17u
+xrl2n   vdda outn2 vssa rhigh w=0.5u l=17u
 
 * ---- latch, regenerates while clk is low ------------------------------------
 * held in reset during offset storage, where its inputs are balanced and it

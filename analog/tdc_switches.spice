@@ -1,20 +1,25 @@
 * ----------------------------------------------------------------------------
 * tdc_switches.spice   steering cascodes, precharge switches, balance
 * ----------------------------------------------------------------------------
-* Each source is steered at its cascode gates: one cascode has its drain on
-* cf or cst, its twin on vchg, and the window moves the bias between them.
-* The mirror drains never jump, so a window that opens carries only the
-* cascode's overlap charge, the same in every conversion. Every device on cf
-* has four copies on cst in the same state.
+* The down and up sources are steered at their cascode gates: one cascode has
+* its drain on cf, its twin on vchg, and the window moves the bias between
+* them. The stretch source keeps one cascode that never switches and is
+* steered at its drain, because the Vt offset of twins moved ist and its
+* 0.8 pF at every ramp start. The mirror drains never jump, so a window that
+* opens carries only switch charge, the same in every conversion. Every
+* device on cf has four copies on cst in the same state.
 
 .subckt tdc_switches vdda vssa vcn vcp iup idn ist vchg cf cst up_en dn_en
 + st_en pre_en
 
 * ---- logic-level drivers ------------------------------------------------------
-xdvdn1  dnb   dn_en vdda vssa sg13g2_inv_1
-xdvdn2  dnt   dnb   vdda vssa sg13g2_inv_1
-xdvup1  upb   up_en vdda vssa sg13g2_inv_1
-xdvup2  upt   upb   vdda vssa sg13g2_inv_1
+* Window drivers are fourfold, because a back window can be a few hundred
+* picoseconds long and a single-size pair lost it whole at ss_cold on the
+* extracted core. Down and up stay alike so that their delays cancel.
+xdvdn1  dnb   dn_en vdda vssa sg13g2_inv_4
+xdvdn2  dnt   dnb   vdda vssa sg13g2_inv_4
+xdvup1  upb   up_en vdda vssa sg13g2_inv_4
+xdvup2  upt   upb   vdda vssa sg13g2_inv_4
 xdvst1  stb   st_en vdda vssa sg13g2_inv_1
 xdvst2  stt   stb   vdda vssa sg13g2_inv_1
 * precharge gates carry 31 um of PMOS
@@ -29,11 +34,6 @@ xmgdcp  gdc   dnb  vcn  vcn  sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68
 xmgdcn  gdc   dnb  vssa vssa sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmgdvp  gdv   dnt  vcn  vcn  sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmgdvn  gdv   dnt  vssa vssa sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* the stretch cascodes are an eighth of the size
-xmgscp  gsc   stb  vcn  vcn  sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmgscn  gsc   stb  vssa vssa sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmgsvp  gsv   stt  vcn  vcn  sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmgsvn  gsv   stt  vssa vssa sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---- cascode gate drivers, PMOS cascodes ----------------------------------------
 * The same for the up pair: strong NMOS down to vcp, weak PMOS up to vdda.
@@ -57,9 +57,23 @@ xmcvch  vssa  vchg vssa vssa sg13_lv_nmos w=20u l=20u as=6.8p ad=6.8p ps=40.68u 
 xmsdc   cf    gdc  idn  vssa sg13_lv_nmos w=5u l=0.25u ng=8 as=1.1375p ad=0.95p ps=9.89u pd=8.04u
 xmsdv   vchg  gdv  idn  vssa sg13_lv_nmos w=5u l=0.25u ng=8 as=1.1375p ad=0.95p ps=9.89u pd=8.04u
 
-* ---- stretch steering cascodes ---------------------------------------------------
-xmssc   cst   gsc  ist  vssa sg13_lv_nmos w=0.625u l=0.25u as=0.2125p ad=0.2125p ps=1.93u pd=1.93u
-xmssv   vchg  gsv  ist  vssa sg13_lv_nmos w=0.625u l=0.25u as=0.2125p ad=0.2125p ps=1.93u pd=1.93u
+* ---- stretch steering at the cascode drain ------------------------------------------
+* One finger of the down cascode, its gate always on vcn, so ist never moves.
+xmss    nsd   vcn  ist  vssa sg13_lv_nmos w=0.625u l=0.25u as=0.2125p ad=0.2125p ps=1.93u pd=1.93u
+* held-off copy: keeps the drain junction on cst that the stretch cascode
+* had when it sat on cst, which the balance counts as one down finger
+xmssd   cst   vssa ist  vssa sg13_lv_nmos w=0.625u l=0.25u as=0.2125p ad=0.2125p ps=1.93u pd=1.93u
+* nsd to cst during the ramp. cst equals vchg when the ramp starts, so nsd
+* does not jump. W 4u in two fingers holds the drop below 20 mV near
+* cst = 0.6 V at ss_cold, where W 1u dropped 130 mV and took the cascode
+* near triode; the PMOS well on nsd removes its body effect. The shared
+* middle diffusion is on cst, and its junction to the well on nsd sits
+* across the closed gate.
+xmstsn  cst   stt  nsd  vssa sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmstsp  cst   stb  nsd  nsd  sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* nsd to vchg between ramps, where the current has no accuracy to keep
+xmstvn  vchg  stb  nsd  vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmstvp  vchg  stt  nsd  vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---- up steering cascodes --------------------------------------------------------
 xmsuc   cf    guc  iup  vdda sg13_lv_pmos w=5u l=0.25u as=1.7p ad=1.7p ps=10.68u pd=10.68u
@@ -78,9 +92,10 @@ xmpcs4  cst   preb vchg vdda sg13_lv_pmos w=3.1u l=0.13u as=1.05p ad=1.05p ps=6.
 * Off, drains on cst and sources on the mirror drains, as the cf cascodes
 * sit between windows, so that their leakage at ff_hot is as small. They add
 * the junction and overlap of three down
-* cascodes and of a fourth less the stretch cascode (six of its eight
-* fingers, whose drain matches the remaining seven's), and of four up
-* cascodes.
+* cascodes and of a fourth less the held-off stretch copy xmssd (six of its
+* eight fingers, whose drain matches the remaining seven's), and of four up
+* cascodes. The transmission gates and nsd, which join cst only during the
+* ramp, are made up by the wiring balance of the drawn core.
 xmbn1   cst   vssa idn  vssa sg13_lv_nmos w=5u l=0.25u ng=8 as=1.1375p ad=0.95p ps=9.89u pd=8.04u
 xmbn2   cst   vssa idn  vssa sg13_lv_nmos w=5u l=0.25u ng=8 as=1.1375p ad=0.95p ps=9.89u pd=8.04u
 xmbn3   cst   vssa idn  vssa sg13_lv_nmos w=5u l=0.25u ng=8 as=1.1375p ad=0.95p ps=9.89u pd=8.04u

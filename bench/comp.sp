@@ -158,6 +158,8 @@ rcst    csts cst 1k
 * ---- comparator on the core's capacitors ----------------------------------------------
 xcaps   cf cst vssa tdc_caps
 xcmp    vdda vssa vbn vcn cst cf clk az_en out tdc_comp
+.include analog/tdc_caps.spice
+.include analog/tdc_comp.spice
 cout    out 0 5f
 
 * ---- times for the measurements --------------------------------------------------------

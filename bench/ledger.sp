@@ -4,7 +4,7 @@
 * ----------------------------------------------------------------------------
 * Each node runs a triangle from Vchg down 300 mV and back, with every device
 * in the state it holds at the two ends of a conversion: windows and
-* precharge off, the stretch cascode on for cst, the comparator balanced. The
+* precharge off, the stretch path on for cst, the comparator balanced. The
 * charge of the down leg less that of the up leg, over twice the swing, is
 * the end-state capacitance, and any steady current cancels between the legs.
 * The real blocks give the totals, and the element copies below them give the
@@ -40,6 +40,9 @@ xsrc    vdda vssa vbn vcn vbp vcp iup idn ist tdc_sources
 xsw     vdda vssa vcn vcp iup idn ist vchg cf cst up_en dn_en st_en pre_en
 + tdc_switches
 .include analog/tdc_switches.spice
+.include analog/tdc_sources.spice
+.include analog/tdc_caps.spice
+.include analog/tdc_comp.spice
 xcap    cf cst vssa tdc_caps
 xcmp    vdda vssa vbn vcn cst cf clk az_en cmp tdc_comp
 
@@ -72,7 +75,6 @@ ves3    es3 0 pwl(0 {vch} {t0} {vch} {t0+tleg} {vch-swing} {t0+2*tleg} {vch})
 ves4    es4 0 pwl(0 {vch} {t0} {vch} {t0+tleg} {vch-swing} {t0+2*tleg} {vch})
 ves5    es5 0 pwl(0 {vch} {t0} {vch} {t0+tleg} {vch-swing} {t0+2*tleg} {vch})
 ves6    es6 0 pwl(0 {vch} {t0} {vch} {t0+tleg} {vch-swing} {t0+2*tleg} {vch})
-ves8    es8 0 pwl(0 {vch} {t0} {vch} {t0+tleg} {vch-swing} {t0+2*tleg} {vch})
 
 * cf: Cf units, down cascode, up cascode, precharge switch, comparator
 xef1a   ef1  vssa cap_cmim w=12.86u l=12.86u
@@ -86,8 +88,8 @@ vef5p   ef5p 0 pwl(0 {vch} {t0} {vch} {t0+tleg} {vch-swing} {t0+2*tleg} {vch})
 vdnsrc  dnsrc 0 0.22
 vupsrc  upsrc 0 {vdd-0.17}
 
-* cst: Cst units and make-up, stretch cascode on, precharge switches, copies,
-* comparator
+* cst: Cst units, stretch path on (cascode drain node joined to cst by its
+* gate, idle gate off, held-off copy), precharge switches, copies, comparator
 xes1a   es1  vssa cap_cmim w=12.86u l=12.86u
 xes1b   es1  vssa cap_cmim w=12.86u l=12.86u
 xes1c   es1  vssa cap_cmim w=12.86u l=12.86u
@@ -97,6 +99,11 @@ xes1f   es1  vssa cap_cmim w=12.86u l=12.86u
 xes1g   es1  vssa cap_cmim w=12.86u l=12.86u
 xes1h   es1  vssa cap_cmim w=12.86u l=12.86u
 xes2    es2  vcn  stsrc vssa sg13_lv_nmos w=0.625u l=0.25u as=0.2125p ad=0.2125p ps=1.93u pd=1.93u
+xes2d   es2  vssa stsrc vssa sg13_lv_nmos w=0.625u l=0.25u as=0.2125p ad=0.2125p ps=1.93u pd=1.93u
+xes2n   es2  vdda es2   vssa sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xes2p   es2  vssa es2   es2  sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xes2vn  vchg vssa es2   vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xes2vp  vchg vdda es2   vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xes2s   stsrc vbn vssa vssa sg13_lv_nmos w=20u l=30u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xes3a   es3  vdda vchg  vdda sg13_lv_pmos w=3.1u l=0.13u as=1.05p ad=1.05p ps=6.88u pd=6.88u
 xes3b   es3  vdda vchg  vdda sg13_lv_pmos w=3.1u l=0.13u as=1.05p ad=1.05p ps=6.88u pd=6.88u
@@ -112,7 +119,6 @@ xes5c   es5  vdda upsrc vdda sg13_lv_pmos w=5u l=0.25u as=1.7p ad=1.7p ps=10.68u
 xes5d   es5  vdda upsrc vdda sg13_lv_pmos w=5u l=0.25u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xes6    vdda vssa vbn vcn es6 es6n clk az_en cmpy tdc_comp
 ves6n   es6n 0 pwl(0 {vch} {t0} {vch} {t0+tleg} {vch-swing} {t0+2*tleg} {vch})
-xes8    es8  vssa cap_cmim w=3u l=3u
 
 .csparam t0 = {t0}
 .csparam tleg = {tleg}
@@ -131,7 +137,7 @@ let ta = t0
 let tb = t0 + tleg
 let tc = t0 + 2*tleg
 let k = 1e15/(2*swing)
-foreach src vcf vcst vcfd vcfu vef1 vef2 vef3 vef4 vef5 ves1 ves2 ves3 ves4 ves5 ves6 ves8
+foreach src vcf vcst vcfd vcfu vef1 vef2 vef3 vef4 vef5 ves1 ves2 ves3 ves4 ves5 ves6
   let ii = i($src)
   meas tran qdown integ ii from=$&ta to=$&tb
   meas tran qup integ ii from=$&tb to=$&tc
@@ -140,7 +146,7 @@ end
 
 * ---- table ---------------------------------------------------------------------------
 let cf_sum = c_vef1 + c_vef2 + c_vef3 + c_vef4 + c_vef5
-let cst_sum = c_ves1 + c_ves2 + c_ves3 + c_ves4 + c_ves5 + c_ves6 + c_ves8
+let cst_sum = c_ves1 + c_ves2 + c_ves3 + c_ves4 + c_ves5 + c_ves6
 let cf_par = c_vcf - c_vef1
 let cst_par = c_vcst - c_ves1
 let untracked = cst_par - 4*cf_par
@@ -157,12 +163,11 @@ echo "cf_up_cascode_ff = $&c_vef3"
 echo "cf_precharge_ff = $&c_vef4"
 echo "cf_comparator_ff = $&c_vef5"
 echo "cst_mim_ff = $&c_ves1"
-echo "cst_stretch_cascode_ff = $&c_ves2"
+echo "cst_stretch_path_ff = $&c_ves2"
 echo "cst_precharge_ff = $&c_ves3"
 echo "cst_down_copies_ff = $&c_ves4"
 echo "cst_up_copies_ff = $&c_ves5"
 echo "cst_comparator_ff = $&c_ves6"
-echo "cst_makeup_ff = $&c_ves8"
 echo "cf_total_ff = $&c_vcf"
 echo "cf_elements_ff = $&cf_sum"
 echo "cst_total_ff = $&c_vcst"

@@ -22,8 +22,8 @@ vdn     dns  0 0
 vup     ups  0 0
 vst     sts  0 {vdd}
 vpre    pres 0 0
-xbdn    dn_en  dns  vdda vssa sg13g2_buf_1
-xbup    up_en  ups  vdda vssa sg13g2_buf_1
+xbdn    dn_en  dns  vdda vssa sg13g2_buf_4
+xbup    up_en  ups  vdda vssa sg13g2_buf_4
 xbst    st_en  sts  vdda vssa sg13g2_buf_1
 xbpre   pre_en pres vdda vssa sg13g2_buf_1
 
@@ -36,6 +36,9 @@ xsw     vdda vssa vcn vcp iup idn ist vchg cf cst up_en dn_en st_en pre_en
 xcap    cf cst vssa tdc_caps
 xcmp    vdda vssa vbn vcn cst cf clk az_en cmp tdc_comp
 .include analog/tdc_switches.spice
+.include analog/tdc_sources.spice
+.include analog/tdc_caps.spice
+.include analog/tdc_comp.spice
 
 * ---- holds for the operating point ------------------------------------------------
 * cf, cst and the released storage nodes float. The inductors hold them at

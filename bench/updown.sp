@@ -20,6 +20,7 @@ xsrc    vdda vssa vbn vcn vbp vcp iup idn ist tdc_sources
 xsw     vdda vssa vcn vcp iup idn ist vchg cf cst up_en dn_en st_en pre_en
 + tdc_switches
 .include analog/tdc_switches.spice
+.include analog/tdc_sources.spice
 
 * ---- windows and held nodes -----------------------------------------------------
 * 0.7 vdd less 150 mV, the middle of a 300 mV swing below Vchg

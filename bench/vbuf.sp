@@ -23,8 +23,8 @@ vup     ups  0 0
 vst     sts  0 0
 vpre    pres 0 {vdd}
 vclk    clk  0 {vdd}
-xbdn    dn_en  dns  vdda vssa sg13g2_buf_1
-xbup    up_en  ups  vdda vssa sg13g2_buf_1
+xbdn    dn_en  dns  vdda vssa sg13g2_buf_4
+xbup    up_en  ups  vdda vssa sg13g2_buf_4
 xbst    st_en  sts  vdda vssa sg13g2_buf_1
 xbpre   pre_en pres vdda vssa sg13g2_buf_1
 * az_en stays asserted in every state. With precharge off the comparator has

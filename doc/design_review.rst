@@ -160,7 +160,8 @@ runs at tt, ss_cold and ff_hot; "record" marks a make target outside CI.
        65 fF of it would move by 6.5 fF.
      - serious
      - Make-up limited to the 14 fF that stands for the comparator input; the
-       rest is balanced by copies of the same kind.
+       rest is balanced by copies of the same kind. The make-up was removed
+       later, when the stretch path's gates took its place (case 17).
      - Record: `make ledger` at ss_cold (cap_wcs) and ff_hot (cap_bcs).
    * - 14
      - A follower's lag differs between a stop during the front ramp and a
@@ -178,8 +179,9 @@ runs at tt, ss_cold and ff_hot; "record" marks a make target outside CI.
 3. Cases found later
 ====================
 
-The case below was raised after the plan's review, by reading the plan, and
-was checked against the circuit as built.
+The cases below were raised after the plan's review: case 16 by reading the
+plan, checked against the circuit as built, and cases 17 and 18 by
+measurements of the built core (doc/failures holds a note on each).
 
 .. list-table::
    :header-rows: 1
@@ -205,3 +207,28 @@ was checked against the circuit as built.
      - CI: main bench, reset released 2 us after the supplies start to rise,
        at every corner, and the logic's Icarus test that ready stays low
        through the wait.
+   * - 17
+     - The stretch source's twin steering cascodes (W 0.625u) differ in Vt by
+       about 14 mV at one sigma, so ist and its 0.8 pF of balance junctions
+       moved at every ramp start and settled over about 30 ns. Early
+       decisions saw part of that charge and late ones all of it, and the
+       stretch factor spread by 0.37 to 0.49 (sigma) over mismatch samples.
+     - serious
+     - One stretch cascode that never switches, steered at its drain by a
+       transmission gate to cst (W 4u, PMOS well on the drain) and one to
+       vchg. Cst lost its wiring balance and MIM make-up to the gates' added
+       capacitance.
+     - CI: the stretch_factor_mismatch row (20 samples at tt, schematic) and the stretch
+       bench on the extracted core at every corner. Record: `make ledger`
+       (the stretch path).
+   * - 18
+     - The stretch bench closed its ramp window 250 ns after the ramp start,
+       before the 7.5 ns residual's decision, and took the preamplifier's
+       continuous zero crossing, which the latch's reset kick bends by up to
+       2 ns with its phase. Both moved the fitted stretch factor by tenths
+       from sample to sample and from corner to corner.
+     - serious
+     - A 300 ns window, as the logic holds it open until the decision, and
+       decision times from the preamplifier's outputs at the falling clock
+       edges, where the latch compares them.
+     - CI: the stretch bench at every corner and under mismatch.

@@ -36,8 +36,10 @@ SIZE = {
     'pre':       ('pmos', 3.1,   0.13, 1),
     'drv_dn_p':  ('pmos', 3,     0.13, 1),
     'drv_dn_n':  ('nmos', 0.5,   0.5,  1),
-    'drv_st_p':  ('pmos', 1,     0.13, 1),
-    'drv_st_n':  ('nmos', 0.5,   1,    1),
+    'st_tg_n':   ('nmos', 4,     0.13, 2),
+    'st_tg_p':   ('pmos', 4,     0.13, 2),
+    'idle_tg_n': ('nmos', 1,     0.13, 1),
+    'idle_tg_p': ('pmos', 1,     0.13, 1),
     'drv_up_p':  ('pmos', 0.5,   0.5,  1),
     'drv_up_n':  ('nmos', 3,     0.13, 1),
     'dec_n':     ('nmos', 26,    26,   1),
@@ -47,7 +49,7 @@ SIZE = {
     'junction_c': ('nmos', 13,   0.13, 1),
     'pair1':     ('nmos', 2,     0.5,  1),   # half of 4 um, two a side
     'cas1':      ('nmos', 2,     0.3,  1),
-    'tail':      ('nmos', 8,     10,   2),
+    'tail':      ('nmos', 32,    10,   4),
     'az':        ('nmos', 2,     0.13, 1),
     'az_p':      ('pmos', 2,     0.13, 1),
     'pair2':     ('nmos', 2,     0.5,  1),
@@ -56,11 +58,10 @@ SIZE = {
     'latch_n':   ('nmos', 1,     0.13, 1),
     'latch_p':   ('pmos', 1,     0.13, 1),
     'reset_p':   ('pmos', 0.5,   0.13, 1),
-    'load':      ('rhigh', 0.5,  68),
+    'load':      ('rhigh', 0.5,  17),
     'mid':       ('rhigh', 0.5,  100),
     'store':     ('cmim', 8.11,  8.11),
     'mid_cap':   ('cmim', 5.8,   5.8),
-    'makeup':    ('cmim', 3,     3),
     'unit':      ('cmim', 12.86, 12.86),
 }
 
@@ -72,7 +73,9 @@ SIZE = {
 
 # Steering row above the array: every device on cf or cst, the cascodes'
 # twins and their gate drivers, so that cf, cst and the cascode gates stay
-# short. The comparator pair is split in halves, placed ABBA.
+# short. The comparator pair is split in halves, placed ABBA. The up path
+# sits whole beside the mirror that feeds it, because the charge that iup's
+# wiring trades at each edge would otherwise bend the short back windows.
 STEERING_ROW = [
     ('N', [
         ('xsw.xmbn1', 'bal_n', 'cst', 'vssa', 'idn'),
@@ -84,55 +87,70 @@ STEERING_ROW = [
         ('xcmp.xm1p.b', 'pair1', 'xcmp.dn1', 'cst', 'xcmp.tail1'),
         ('xsw.xmsdc', 'steer', 'cf', 'xsw.gdc', 'idn'),
         ('xsw.xmsdv', 'steer', 'vchg', 'xsw.gdv', 'idn'),
+        ('xsw.xmbn3', 'bal_n', 'cst', 'vssa', 'idn'),
+        ('xsw.xmbn4', 'bal_n4', 'cst', 'vssa', 'idn'),
         ('xsw.xmgdcn', 'drv_dn_n', 'xsw.gdc', 'xsw.dnb', 'vssa'),
         ('xsw.xmgdvn', 'drv_dn_n', 'xsw.gdv', 'xsw.dnt', 'vssa'),
-        ('xsw.xmgscn', 'drv_st_n', 'xsw.gsc', 'xsw.stb', 'vssa'),
-        ('xsw.xmgsvn', 'drv_st_n', 'xsw.gsv', 'xsw.stt', 'vssa'),
-        ('xsw.xmssc', 'steer_st', 'cst', 'xsw.gsc', 'ist'),
-        ('xsw.xmssv', 'steer_st', 'vchg', 'xsw.gsv', 'ist'),
     ]),
-    ('P', [
-        ('xsw.xmpcf', 'pre', 'cf', 'xsw.preb', 'vchg'),
-        ('xsw.xmsuc', 'steer_up', 'cf', 'xsw.guc', 'iup'),
-        ('xsw.xmsuv', 'steer_up', 'vchg', 'xsw.guv', 'iup'),
-        ('xsw.xmgucp', 'drv_up_p', 'xsw.guc', 'xsw.upt', 'vdda'),
-        ('xsw.xmguvp', 'drv_up_p', 'xsw.guv', 'xsw.upb', 'vdda'),
+    ('P:vcn', [
+        ('xsw.xmgdcp', 'drv_dn_p', 'xsw.gdc', 'xsw.dnb', 'vcn'),
+        ('xsw.xmgdvp', 'drv_dn_p', 'xsw.gdv', 'xsw.dnt', 'vcn'),
+    ]),
+    ('S', [
+        ('xsw.xdvdn1', 'sg13g2_inv_4', {'Y': 'xsw.dnb', 'A': 'dn_en'}),
+        ('xsw.xdvdn2', 'sg13g2_inv_4', {'Y': 'xsw.dnt', 'A': 'xsw.dnb'}),
+        ('xsw.xdvup1', 'sg13g2_inv_4', {'Y': 'xsw.upb', 'A': 'up_en'}),
+        ('xsw.xdvup2', 'sg13g2_inv_4', {'Y': 'xsw.upt', 'A': 'xsw.upb'}),
     ]),
     ('N', [
         ('xsw.xmgucn', 'drv_up_n', 'xsw.guc', 'xsw.upt', 'vcp'),
         ('xsw.xmguvn', 'drv_up_n', 'xsw.guv', 'xsw.upb', 'vcp'),
     ]),
-    ('P:vcn', [
-        ('xsw.xmgdcp', 'drv_dn_p', 'xsw.gdc', 'xsw.dnb', 'vcn'),
-        ('xsw.xmgdvp', 'drv_dn_p', 'xsw.gdv', 'xsw.dnt', 'vcn'),
-        ('xsw.xmgscp', 'drv_st_p', 'xsw.gsc', 'xsw.stb', 'vcn'),
-        ('xsw.xmgsvp', 'drv_st_p', 'xsw.gsv', 'xsw.stt', 'vcn'),
+    ('P', [
+        ('xsw.xmpcf', 'pre', 'cf', 'xsw.preb', 'vchg'),
+        ('xsw.xmgucp', 'drv_up_p', 'xsw.guc', 'xsw.upt', 'vdda'),
+        ('xsw.xmguvp', 'drv_up_p', 'xsw.guv', 'xsw.upb', 'vdda'),
+        ('xsw.xmbp1', 'bal_p', 'cst', 'vdda', 'iup'),
+        ('xsw.xmbp2', 'bal_p', 'cst', 'vdda', 'iup'),
+        ('xsw.xmsuc', 'steer_up', 'cf', 'xsw.guc', 'iup'),
+        ('xsw.xmsuv', 'steer_up', 'vchg', 'xsw.guv', 'iup'),
+        ('xsw.xmbp3', 'bal_p', 'cst', 'vdda', 'iup'),
+        ('xsw.xmbp4', 'bal_p', 'cst', 'vdda', 'iup'),
     ]),
-    ('S', [
-        ('xsw.xdvdn1', 'sg13g2_inv_1', {'Y': 'xsw.dnb', 'A': 'dn_en'}),
-        ('xsw.xdvdn2', 'sg13g2_inv_1', {'Y': 'xsw.dnt', 'A': 'xsw.dnb'}),
-        ('xsw.xdvst1', 'sg13g2_inv_1', {'Y': 'xsw.stb', 'A': 'st_en'}),
-        ('xsw.xdvst2', 'sg13g2_inv_1', {'Y': 'xsw.stt', 'A': 'xsw.stb'}),
-        ('xsw.xdvup1', 'sg13g2_inv_1', {'Y': 'xsw.upb', 'A': 'up_en'}),
-        ('xsw.xdvup2', 'sg13g2_inv_1', {'Y': 'xsw.upt', 'A': 'xsw.upb'}),
-        ('xsw.xdvpr1', 'sg13g2_inv_4', {'Y': 'xsw.preb', 'A': 'pre_en'}),
+    # PMOS mirror halves ABBA between its end dummies, in one well
+    ('P', [
+        ('xsrc.xmpx1', 'mirror_x', 'vdda', 'vdda', 'vdda'),
+        ('xsrc.xmpd.a', 'mirror', 'xsrc.npd', 'xsrc.pgate', 'vdda'),
+        ('xsrc.xmpo.a', 'mirror', 'iup', 'xsrc.pgate', 'vdda'),
+        ('xsrc.xmpo.b', 'mirror', 'iup', 'xsrc.pgate', 'vdda'),
+        ('xsrc.xmpd.b', 'mirror', 'xsrc.npd', 'xsrc.pgate', 'vdda'),
+        ('xsrc.xmpx2', 'mirror_x', 'vdda', 'vdda', 'vdda'),
     ]),
     ('P', [
         ('xsw.xmpcs1', 'pre', 'cst', 'xsw.preb', 'vchg'),
         ('xsw.xmpcs2', 'pre', 'cst', 'xsw.preb', 'vchg'),
         ('xsw.xmpcs3', 'pre', 'cst', 'xsw.preb', 'vchg'),
         ('xsw.xmpcs4', 'pre', 'cst', 'xsw.preb', 'vchg'),
-        ('xsw.xmbp1', 'bal_p', 'cst', 'vdda', 'iup'),
-        ('xsw.xmbp2', 'bal_p', 'cst', 'vdda', 'iup'),
-        ('xsw.xmbp3', 'bal_p', 'cst', 'vdda', 'iup'),
-        ('xsw.xmbp4', 'bal_p', 'cst', 'vdda', 'iup'),
     ]),
+    # stretch cascode that never switches, steered at its drain nsd
     ('N', [
-        ('xsw.xmbn3', 'bal_n', 'cst', 'vssa', 'idn'),
-        ('xsw.xmbn4', 'bal_n4', 'cst', 'vssa', 'idn'),
+        ('xsw.xmssd', 'steer_st', 'cst', 'vssa', 'ist'),
+        ('xsw.xmss', 'steer_st', 'xsw.nsd', 'vcn', 'ist'),
+        ('xsw.xmstsn', 'st_tg_n', 'cst', 'xsw.stt', 'xsw.nsd'),
+        ('xsw.xmstvn', 'idle_tg_n', 'vchg', 'xsw.stb', 'xsw.nsd'),
     ]),
-    ('X', [
-        ('xcap.xcmk', 'makeup', 'cst', 'vssa'),
+    ('P:xsw.nsd', [
+        ('xsw.xmstsp', 'st_tg_p', 'cst', 'xsw.stb', 'xsw.nsd'),
+    ]),
+    # the idle gate's well stays on vdda: vchg in a well on nsd would be
+    # forward biased once the ramp has taken cst down
+    ('P', [
+        ('xsw.xmstvp', 'idle_tg_p', 'vchg', 'xsw.stt', 'xsw.nsd'),
+    ]),
+    ('S', [
+        ('xsw.xdvst1', 'sg13g2_inv_1', {'Y': 'xsw.stb', 'A': 'st_en'}),
+        ('xsw.xdvst2', 'sg13g2_inv_1', {'Y': 'xsw.stt', 'A': 'xsw.stb'}),
+        ('xsw.xdvpr1', 'sg13g2_inv_4', {'Y': 'xsw.preb', 'A': 'pre_en'}),
     ]),
 ]
 
@@ -163,15 +181,8 @@ def source_row():
          + [('xsrc.xmjsc', 'junction_c', 'ist', 'vssa', 'ist')])]
 
 
-# PMOS mirror halves ABBA between its end dummies, in one well
+# Mirror cascode and the vcp decoupling
 MIRROR_ROW = [('P', [
-    ('xsrc.xmpx1', 'mirror_x', 'vdda', 'vdda', 'vdda'),
-    ('xsrc.xmpd.a', 'mirror', 'xsrc.npd', 'xsrc.pgate', 'vdda'),
-    ('xsrc.xmpo.a', 'mirror', 'iup', 'xsrc.pgate', 'vdda'),
-    ('xsrc.xmpo.b', 'mirror', 'iup', 'xsrc.pgate', 'vdda'),
-    ('xsrc.xmpd.b', 'mirror', 'xsrc.npd', 'xsrc.pgate', 'vdda'),
-    ('xsrc.xmpx2', 'mirror_x', 'vdda', 'vdda', 'vdda'),
-]), ('P', [
     ('xsrc.xmpdc', 'mirror_cas', 'xsrc.pgate', 'vcp', 'xsrc.npd'),
     ('xsw.xmcvcp', 'dec_p', 'vdda', 'vcp', 'vdda'),
 ])]
@@ -203,7 +214,7 @@ COMPARATOR_ROW = [
         ('xcmp.xrl2p', 'load', 'xcmp.outp2', 'vdda'),
         ('xcmp.xrl2n', 'load', 'xcmp.outn2', 'vdda'),
     ]),
-    ('N', [
+    ('N^', [
         ('xcmp.xm2p', 'pair2', 'xcmp.dn2', 'xcmp.pap', 'xcmp.tail2'),
         ('xcmp.xm2n', 'pair2', 'xcmp.dp2', 'xcmp.pan', 'xcmp.tail2'),
         ('xcmp.xm2cp', 'cas2', 'xcmp.outn2', 'vdda', 'xcmp.dn2'),
@@ -215,7 +226,7 @@ COMPARATOR_ROW = [
         ('xcmp.xmlnp', 'latch_n', 'xcmp.lp', 'xcmp.ln', 'xcmp.xp'),
         ('xcmp.xmlnn', 'latch_n', 'xcmp.ln', 'xcmp.lp', 'xcmp.xn'),
     ]),
-    ('P', [
+    ('P^', [
         ('xcmp.xmlpp', 'latch_p', 'xcmp.lp', 'xcmp.ln', 'vdda'),
         ('xcmp.xmlpn', 'latch_p', 'xcmp.ln', 'xcmp.lp', 'vdda'),
         ('xcmp.xmrlp', 'reset_p', 'xcmp.lp', 'xcmp.clkb', 'vdda'),
@@ -223,7 +234,7 @@ COMPARATOR_ROW = [
         ('xcmp.xmrxp', 'reset_p', 'xcmp.xp', 'xcmp.clkb', 'vdda'),
         ('xcmp.xmrxn', 'reset_p', 'xcmp.xn', 'xcmp.clkb', 'vdda'),
     ]),
-    ('S', [
+    ('S^', [
         ('xcmp.xazb', 'sg13g2_inv_1', {'Y': 'xcmp.azb', 'A': 'az_en'}),
         ('xcmp.xclkb', 'sg13g2_nor2_1', {'Y': 'xcmp.clkb', 'A': 'clk',
                                          'B': 'az_en'}),
@@ -245,16 +256,28 @@ CF_COLUMN = 3
 
 def row_plan():
     """Rows above the array and the nets each sends to the channel below."""
-    return [(STEERING_ROW, ('cf', 'cst')), (COMPARATOR_ROW, 'all'),
+    return [(STEERING_ROW, ('cf', 'cst')),
+            (COMPARATOR_ROW, ('xcmp.dn1', 'xcmp.dp1')),
             (source_row(), 'all'), (MIRROR_ROW, 'all')]
 
 
 # nets drawn on top of their channel between vssa shields, bottom first
 SHIELDED = ['cf', 'cst']
 
-# Cst's wiring must be four times Cf's. Its track runs on past its last
-# riser by this much (um), between the same shields.
-CST_BALANCE = 167.0
+# Cascode gate lines, their driver inputs and iup take the lowest tracks above
+# the steering row, the up path first, and the preamplifier's outputs the
+# lowest above the comparator row, so that their risers stay short.
+NEAR = ['xsw.guc', 'xsw.guv', 'xsw.upt', 'xsw.upb', 'iup', 'xsw.gdc', 'xsw.gdv',
+        'xsw.dnb', 'xsw.dnt', 'xsw.nsd', 'xsw.stb', 'xsw.stt',
+        'xsw.preb', 'xcmp.pap', 'xcmp.pan', 'xcmp.outp1', 'xcmp.outn1',
+        'xcmp.outp2', 'xcmp.outn2', 'xcmp.q', 'xcmp.qb', 'xcmp.sp',
+        'xcmp.sn', 'xcmp.lp', 'xcmp.ln', 'xcmp.xp', 'xcmp.xn', 'xcmp.foot',
+        'xcmp.clkb', 'cmp']
+
+# Cst's wiring must be four times Cf's. A track runs on past its last riser
+# by this much (um), between the same shields.
+CST_BALANCE = 0.0
+CF_BALANCE = 4.0
 
 PORTS = ['vdda', 'vssa', 'vbn', 'vcn', 'vbp', 'vcp', 'vchg', 'up_en',
          'dn_en', 'st_en', 'pre_en', 'az_en', 'clk', 'cmp']
@@ -602,11 +625,21 @@ def place_group(cell, row, kind, items, x0, base):
 
 
 def place_row(cell, groups, x0, base, down):
+    # A group whose kind ends in '^' sits against the top of the row, so that
+    # the risers of its nets to the channel above stay short.
+    heights = []
+    for kind, items in groups:
+        probe = layout.create_cell('probe')
+        extent = place_group(probe, Row(), kind.rstrip('^'), items, 0.0, 0.0)
+        heights.append(extent.height())
+        layout.delete_cell(probe.cell_index())
     row = Row(down)
     x = x0
     top_edge = base
-    for kind, items in groups:
-        extent = place_group(cell, row, kind, items, x, base)
+    for (kind, items), height in zip(groups, heights):
+        lift = max(heights) - height if kind.endswith('^') else 0.0
+        extent = place_group(cell, row, kind.rstrip('^'), items, x,
+                             base + lift)
         x = extent.right + GROUP_GAP
         top_edge = max(top_edge, extent.top)
     row.height = top_edge - base
@@ -841,7 +874,8 @@ def channel_tracks(rows):
             side = (0 if net not in above.get(channel, set()) else
                     2 if net not in below.get(channel, set()) else 1)
             shielded = SHIELDED.index(net) if net in SHIELDED else -1
-            return (side, shielded, net)
+            near = NEAR.index(net) if net in NEAR else len(NEAR)
+            return (side, shielded, near, net)
         listed = sorted(nets, key=key)
         tracks = []
         for net in listed:
@@ -900,10 +934,11 @@ def main():
             lo, hi = extent.get((channel, net), (x, x))
             extent[(channel, net)] = (min(lo, x), max(hi, x))
     spine_ys = {net: [] for net in spine}
-    if CST_BALANCE:
-        channel = next(c for c, tracks in order.items() if 'cst' in tracks)
-        lo, hi = extent[(channel, 'cst')]
-        extent[(channel, 'cst')] = (lo, hi + CST_BALANCE)
+    for net, extra in (('cst', CST_BALANCE), ('cf', CF_BALANCE)):
+        if extra:
+            channel = next(c for c, tracks in order.items() if net in tracks)
+            lo, hi = extent[(channel, net)]
+            extent[(channel, net)] = (lo, hi + extra)
     for channel, tracks in order.items():
         right = max(hi for (c, _), (_, hi) in extent.items() if c == channel)
         for net in tracks:

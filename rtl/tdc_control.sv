@@ -36,12 +36,13 @@ module tdc_control #(
   // gates on vbn, and a calibration run before then stores a wrong K that
   // passes every check of its own, so the first precharge waits NSETTLE
   // periods after every reset, with ready low.
-  logic [11:0] settle;
-  logic        settled;
-  assign settled = (settle == 12'(NSETTLE));
+  localparam int unsigned SETTLE_BITS = $clog2(NSETTLE + 1);
+  logic [SETTLE_BITS-1:0] settle;
+  logic                   settled;
+  assign settled = (settle == SETTLE_BITS'(NSETTLE));
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)        settle <= '0;
-    else if (!settled) settle <= settle + 12'd1;
+    else if (!settled) settle <= settle + 1'b1;
   state_t     state;
   logic [4:0] pc;                      // precharge / arbitration count
   logic       cal_need;                // a calibration conversion is owed

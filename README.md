@@ -5,7 +5,7 @@ Heasly is a triple-slope time-stretching time-to-digital converter for IHP SG13G
       |
  +----------+ vbn vcn vbp vcp  +--------------------------- tdc_core ----------------------------+
  | tdc_bias |----------------->| tdc_sources --idn,iup,ist--> tdc_switches ==cf,cst==> tdc_caps  |
- +----------+                  |   (each source steered at its twin cascode gates, dumps on vchg)|
+ +----------+                  |   (down, up: twin cascode gates; stretch: at its cascode drain) |
  +----------+ vchg             |                                  |                             |
  | tdc_vbuf |----------------->|------- precharge and dumps -------+    inn=cf, inp=cst          |
  +----------+                  |                                     tdc_comp (offset stored)   |
@@ -27,11 +27,11 @@ The blocks are listed below. Each analog block is one hand-written SPICE subcirc
 |--------------|----------|
 | tdc_bias     | 10 uA reference into an NMOS diode, low-voltage cascode biases for NMOS and PMOS |
 | tdc_sources  | mirror devices of I_up (PMOS mirror fed by 8 NMOS units), I_dn (8 units) and I_st (1 unit), 2.34 uA a unit |
-| tdc_switches | twin steering cascodes for each source with their gate drivers, precharge switches, cst copies of the cf devices |
-| tdc_caps     | cap_cmim units of 250 fF, Cf 2 and Cst 8, a small Cst make-up, in a ring of dummies |
+| tdc_switches | twin steering cascodes for the down and up sources with their gate drivers, a fixed stretch cascode steered at its drain by two transmission gates, precharge switches, cst copies of the cf devices |
+| tdc_caps     | cap_cmim units of 250 fF, Cf 2 and Cst 8, in a ring of dummies |
 | tdc_comp     | NMOS preamplifier with output offset storage, latch on the falling clock edge |
 | tdc_vbuf     | poly divider to 0.70 VDDA and a two-stage Miller OTA driving Vchg |
-| tdc_core     | sources, switches, caps and comparator, the block to be drawn |
+| tdc_core     | sources, switches, caps and comparator, drawn by layout/tdc_core.py |
 | tdc          | the whole converter with input buffers and the logic |
 | tdc_logic    | splitter, sequencer, counters, code combination and discard |
 
@@ -52,22 +52,24 @@ The commands are listed below.
 
 ## 3 Results
 
-The figures below are schematic figures from the `.ci/run` on a clean clone of commit cec47a1 (`signoff run signoff/tdc.toml`, build/signoff/tdc/spec/values.csv), in which the core has no estimated wire loads because it is drawn. The mismatch rows are 3-sigma figures of 30 (up/down) and 20 (stretch factor) fixed-seed samples at tt.
+The figures below come from `signoff sim signoff/tdc.toml BENCH --corner C --samples 0` (`--samples 5` for the mismatch row) on the sources of the commit that steers the stretch source at its cascode drain and lifts the comparator's latch to the top of its row, run one bench at a time before that commit. Rows marked schematic are what `signoff run signoff/tdc.toml` judges (run folders build/signoff/mainS_C); rows marked extracted simulate the drawn core's capacitance-only extraction, through signoff/tdc_core.toml for the stretch factor (ext_G_C) and with the core's layout listed in a copy of signoff/tdc.toml for the main bench (mainG_C) and the mismatch row (mm_G5, before the latch was lifted for mm_F8). The vbuf and noise figures are from runs of the same session before the stretch path changed (vbuf_C, noise_tt): the vbuf bench holds no part of the core; the noise bench gave 0.074 at tt again on these sources (chk_noise). The `.ci/run` of the commit reruns every row of both configurations, with 20 and 30 samples for the mismatch rows, and prints them with the pending list.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|-----|-------|----|---------|--------|
-| conversion error (LSB), main | ±1 at tt, ±2 | -1 to 0 | -1 to 0 | -1 to 0 |
-| offset (LSB), main | reported | 0 | 0 | 0 |
-| discard, main | 1 | 1 | 1 | 1 |
-| ready time (ns), main, worst | ≤ 440 | 360.4 | 360.5 | 360.4 |
-| analog power (mW), main | ≤ 0.5 at tt | 0.157 | | |
-| stretch factor, stretch | 31.68 to 32.32 | 31.99 | 31.92 | 31.97 |
-| stretch factor under mismatch, 3 sigma of 20 (stretch row) | 31.68 to 32.32 | 29.92 to 34.09 | | |
-| precharge buffer phase margin (deg), vbuf, least of four states | ≥ 55 | 71.4 | 73.7 | 66.5 |
-| precision (LSB, estimate from .noise), noise (stretch row) | ≤ 0.2 | 0.074 | 0.066 | 0.094 |
-| up/down mismatch (%), 3 sigma of 30 (stretch row) | ±1 | -0.76 to 0.33 | | |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist |
+|-----|-------|----|---------|--------|---------|
+| conversion error (LSB), main | ±1 typical, ±2 | 0 to 1 | -1 to 0 | -1 to 0 | schematic |
+| conversion error (LSB), main | ±1 typical, ±2 | -1 to 0 | -1 to 0 | -2 to -1 | extracted core |
+| offset (LSB), main | reported | 0 | 0 | 0 | both |
+| discard, main | 1 | 1 | 1 | 1 | both |
+| ready time (ns), main, worst | ≤ 440 | 356.4 | 352.5 | 356.4 | schematic |
+| ready time (ns), main, worst | ≤ 440 | 364.5 | 267.5 | 372.4 | extracted core |
+| analog power (mW), main | ≤ 0.5 at tt | 0.179 (0.186 extracted) | | | both |
+| stretch factor, stretch | 31.68 to 32.32 | 32.04 | 31.97 | 32.08 | extracted core |
+| stretch factor, stretch | 31.68 to 32.32 | 31.87 | | | schematic |
+| stretch factor under mismatch (stretch row) | 31.68 to 32.32, 3 sigma of 20 | 31.88 to 32.21 in 5 samples | | | extracted core |
+| precharge buffer phase margin (deg), vbuf, least of four states | ≥ 55 | 70.4 | 74.8 | 65.4 | schematic |
+| precision (LSB, estimate from .noise), noise (stretch row) | ≤ 0.2 | 0.075 | | | schematic |
 
-The drawn core (layout/tdc_core.py, doc/layout_tdc_core.png) passes DRC and LVS and its planted open Cst unit is caught, but its stretch factor on the extracted netlist misses (34.06, 34.82 and 32.41, from `signoff sim signoff/tdc_core.toml stretch`; doc/failures), so signoff/tdc.toml still simulates the core's schematic. The stretch factor under mismatch misses its 3-sigma bound (a stretch row, which gates nothing); its cause, among the one-to-eight source ratio, the comparator's stored offset and the balance copies, was not isolated. The capacitor ledger is in doc/capacitor_ledger.rst and the split of the main bench's errors in doc/error_split.rst. The model, the logic bench, the reset test, the OpenROAD flow, the datasheet and the two-channel version are not built yet. Every open item is listed in signoff/pending.
+The extracted core misses conversion_error_typical at ff_hot by one LSB, and its main bench takes about an hour a corner, so signoff/tdc.toml still simulates the core's schematic; both stand in signoff/pending. Eight mismatch samples of the extracted stretch factor before the latch was lifted gave a sigma of 0.117 about 32.00, a 3-sigma band of 31.63 to 32.34 that misses both bounds by a few hundredths; the row gates nothing. The up/down mismatch and the noise bench at ss_cold and ff_hot were not rerun on these sources before CI. The drawn core passes DRC and LVS in its own configuration (signoff/tdc_core.toml), which also judges its stretch factor and catches the planted open Cst unit. The capacitor ledger is in doc/capacitor_ledger.rst and the split of the main bench's errors, from an earlier core, in doc/error_split.rst. The model, the logic bench, the reset test, the OpenROAD flow, the datasheet and the two-channel version are not built yet. Every open item is listed in signoff/pending.
 
 ## 4 Files
 
