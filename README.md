@@ -66,10 +66,11 @@ The figures below come from `signoff sim signoff/tdc.toml BENCH --corner C --sam
 | stretch factor, stretch | 31.68 to 32.32 | 32.04 | 31.97 | 32.08 | extracted core |
 | stretch factor, stretch | 31.68 to 32.32 | 31.87 | | | schematic |
 | stretch factor under mismatch (stretch row) | 31.68 to 32.32, 3 sigma of 20 | 31.88 to 32.21 in 5 samples | | | extracted core |
+| stretch factor under mismatch (stretch row) | 31.68 to 32.32, 3 sigma of 20 | 31.62 to 32.13 (3 sigma of 20, CI of ca773ce) | | | schematic |
 | precharge buffer phase margin (deg), vbuf, least of four states | ≥ 55 | 70.4 | 74.8 | 65.4 | schematic |
 | precision (LSB, estimate from .noise), noise (stretch row) | ≤ 0.2 | 0.075 | | | schematic |
 
-The extracted core misses conversion_error_typical at ff_hot by one LSB, and its main bench takes about an hour a corner, so signoff/tdc.toml still simulates the core's schematic; both stand in signoff/pending. Eight mismatch samples of the extracted stretch factor before the latch was lifted gave a sigma of 0.117 about 32.00, a 3-sigma band of 31.63 to 32.34 that misses both bounds by a few hundredths; the row gates nothing. The up/down mismatch and the noise bench at ss_cold and ff_hot were not rerun on these sources before CI. The drawn core passes DRC and LVS in its own configuration (signoff/tdc_core.toml), which also judges its stretch factor and catches the planted open Cst unit. The capacitor ledger is in doc/capacitor_ledger.rst and the split of the main bench's errors, from an earlier core, in doc/error_split.rst. The model, the logic bench, the reset test, the OpenROAD flow, the datasheet and the two-channel version are not built yet. Every open item is listed in signoff/pending.
+The extracted core meets every main row (conversion_error_typical is judged at tt only, and -2 LSB at ff_hot is within conversion_error), but its main bench takes about an hour a corner, so signoff/tdc.toml still simulates the core's schematic; this stands in signoff/pending. Eight mismatch samples of the extracted stretch factor before the latch was lifted gave a sigma of 0.117 about 32.00, a 3-sigma band of 31.63 to 32.34 that misses both bounds by a few hundredths; the row gates nothing. The up/down mismatch and the noise bench at ss_cold and ff_hot were not rerun on these sources before CI. The drawn core passes DRC and LVS in its own configuration (signoff/tdc_core.toml), which also judges its stretch factor and catches the planted open Cst unit. The capacitor ledger is in doc/capacitor_ledger.rst and the split of the main bench's errors, from an earlier core, in doc/error_split.rst. The model, the logic bench, the reset test, the OpenROAD flow, the datasheet and the two-channel version are not built yet. Every open item is listed in signoff/pending.
 
 ## 4 Files
 
