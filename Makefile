@@ -36,13 +36,25 @@ signoff: cosim layout
 
 # ---- everything CI runs -------------------------------------------------------------
 # SIGNOFF OPEN (every open row on the pending list) exits 0, FAIL and ERROR
-# stop the run after the pending list is printed.
+# stop the run after the pending list is printed. The configurations run side
+# by side, each into its own log, because the whole TDC's main bench holds
+# three cores for most of its run while the others fall idle; the logs are
+# printed whole when both have ended.
 check: test layout
-	status=0; \
+	mkdir -p build/check; \
+	pids=""; \
 	for config in signoff/*.toml; do \
 	    case "$$config" in *.limits.toml) continue ;; esac; \
+	    log=build/check/$$(basename "$$config" .toml).log; \
+	    signoff run "$$config" > "$$log" 2>&1 & \
+	    pids="$$pids $$!:$$config"; \
+	done; \
+	status=0; \
+	for entry in $$pids; do \
+	    config=$${entry#*:}; \
+	    wait $${entry%%:*} || status=$$?; \
 	    echo "==== signoff run $$config"; \
-	    signoff run "$$config" || status=$$?; \
+	    cat build/check/$$(basename "$$config" .toml).log; \
 	done; \
 	echo "==== signoff/pending"; \
 	cat signoff/pending; \

@@ -6,11 +6,13 @@
 * after the start of the ramp, long before the sources settle. The logic
 * holds ready low for 2048 periods after reset, then calibrates, so the first
 * conversion comes 8.8 us after the release. Conversion k starts at phase
-* ph(k) after clock edge b(k) and lasts d(k).
+* ph(k) after clock edge b(k) and lasts d(k). The clock starts 25 periods
+* before the release: each clock edge costs the simulator about 60 steps,
+* and the logic needs only a few edges in reset.
 
 .param per  = 4n
 .param tr   = 100p
-.param tclk = {trst - 1u}
+.param tclk = {trst - 100n}
 .param trst = 2u
 .param slot = 500n
 .param b1   = {trst + 8.8u}

@@ -2,14 +2,13 @@
 * ----------------------------------------------------------------------------
 * stretch.sp   stretch factor from the preamplifier's decision times
 * ----------------------------------------------------------------------------
-* Six conversions, 400 ns apart. Conversion k opens the front window Tff
-* before clock edge e(k), and closes the back window Tfb at e(k) + 8 ns,
-* where the ramp starts. The stretch factor is the slope of a least-squares
-* line through the first five, whose residuals run from 0.5 to 7.5 ns.
-* Conversions 5 and 6 reach 3.5 ns with Tff near 4 and near 8 ns.
+* Six conversions. Conversion k opens the front window Tff before clock edge
+* e(k), and closes the back window Tfb at e(k) + 8 ns, where the ramp starts.
+* The stretch factor is the slope of a least-squares line through the first
+* five, whose residuals run from 0.5 to 7.5 ns. Conversions 5 and 6 reach
+* 3.5 ns with Tff near 4 and near 8 ns.
 
 .param per  = 4n
-.param slot = 400n
 .param tr   = 50p
 
 * ---- windows: Tff and Tfb of each conversion ---------------------------------
@@ -20,20 +19,34 @@
 .param tff5 = 4.25n  tfb5 = 0.75n
 .param tff6 = 7.5n   tfb6 = 4.0n
 
-* front window ends on edge e(k) = 40 ns + (k - 1) slot, the ramp starts 8 ns later
+* ---- stretch window of each conversion ---------------------------------------
+* The logic holds the stretch window open until the comparator decides, so
+* each window here stays open 64 ns past its nominal decision, 32 times its
+* residual: past the preamplifier's lag (about 11 ns on the extracted core)
+* and a stretch factor 3 % off. A window of 250 ns for every conversion once
+* closed before the 7.5 ns residual's decision, whose time then followed the
+* end of the window and the next precharge instead of the ramp.
+.param marg = 64n
+.param w1 = {32*(tff1-tfb1) + marg}
+.param w2 = {32*(tff2-tfb2) + marg}
+.param w3 = {32*(tff3-tfb3) + marg}
+.param w4 = {32*(tff4-tfb4) + marg}
+.param w5 = {32*(tff5-tfb5) + marg}
+.param w6 = {32*(tff6-tfb6) + marg}
+
+* ---- clock edges e(k) ------------------------------------------------------------
+* The front window of the first conversion ends on edge e1 = 40 ns. After a
+* window closes, precharge and offset storage run at least 120 ns (the logic
+* gives 28 periods, 112 ns) before the next front window opens, up to 8 ns
+* before its edge. Each edge stays on the clock's grid.
+.param gap = 140n
 .param e1 = 40n
-.param e2 = {e1 + slot}
-.param e3 = {e1 + 2*slot}
-.param e4 = {e1 + 3*slot}
-.param e5 = {e1 + 4*slot}
-.param e6 = {e1 + 5*slot}
-* The stretch window stays open 300 ns, past the latest decision (about
-* 252 ns of ramp plus the preamplifier's lag), as the logic holds it open
-* until the comparator decides, up to 80 counts. A window of 250 ns closed
-* before the 7.5 ns residual's decision, whose time then followed the end
-* of the window and the next precharge instead of the ramp.
-.param ramp = 300n
-.param tend = {e6 + slot - 10n}
+.param e2 = {e1 + per*ceil((2*per + w1 + gap)/per)}
+.param e3 = {e2 + per*ceil((2*per + w2 + gap)/per)}
+.param e4 = {e3 + per*ceil((2*per + w3 + gap)/per)}
+.param e5 = {e4 + per*ceil((2*per + w4 + gap)/per)}
+.param e6 = {e5 + per*ceil((2*per + w5 + gap)/per)}
+.param tend = {e6 + 2*per + w6 + 2*per}
 
 * ---- supplies and reference ----------------------------------------------------
 vdda    vdda 0 {vdd}
@@ -41,6 +54,9 @@ vssa    vssa 0 0
 iref    vdda iref 10u
 
 * ---- clock, 250 MHz with real edges ----------------------------------------------
+* It rises at per/2 and falls at every multiple of per, where the decision
+* search below samples the preamplifier; the buffer's delay after those
+* instants is the same for every conversion and drops out of the slope.
 vclk    clks 0 pulse(0 {vdd} {per/2} {tr} {tr} {per/2-tr} {per})
 rclk    clks clkp 50
 xbclk   clk clkp vdda vssa sg13g2_buf_4
@@ -62,20 +78,20 @@ vup     ups 0 pwl(0 0
 + {e5+2*per-tfb5} 0 {e5+2*per-tfb5+tr} {v1} {e5+2*per} {v1} {e5+2*per+tr} 0
 + {e6+2*per-tfb6} 0 {e6+2*per-tfb6+tr} {v1} {e6+2*per} {v1} {e6+2*per+tr} 0)
 vst     sts 0 pwl(0 0
-+ {e1+2*per} 0 {e1+2*per+tr} {v1} {e1+2*per+ramp} {v1} {e1+2*per+ramp+tr} 0
-+ {e2+2*per} 0 {e2+2*per+tr} {v1} {e2+2*per+ramp} {v1} {e2+2*per+ramp+tr} 0
-+ {e3+2*per} 0 {e3+2*per+tr} {v1} {e3+2*per+ramp} {v1} {e3+2*per+ramp+tr} 0
-+ {e4+2*per} 0 {e4+2*per+tr} {v1} {e4+2*per+ramp} {v1} {e4+2*per+ramp+tr} 0
-+ {e5+2*per} 0 {e5+2*per+tr} {v1} {e5+2*per+ramp} {v1} {e5+2*per+ramp+tr} 0
-+ {e6+2*per} 0 {e6+2*per+tr} {v1} {e6+2*per+ramp} {v1} {e6+2*per+ramp+tr} 0)
++ {e1+2*per} 0 {e1+2*per+tr} {v1} {e1+2*per+w1} {v1} {e1+2*per+w1+tr} 0
++ {e2+2*per} 0 {e2+2*per+tr} {v1} {e2+2*per+w2} {v1} {e2+2*per+w2+tr} 0
++ {e3+2*per} 0 {e3+2*per+tr} {v1} {e3+2*per+w3} {v1} {e3+2*per+w3+tr} 0
++ {e4+2*per} 0 {e4+2*per+tr} {v1} {e4+2*per+w4} {v1} {e4+2*per+w4+tr} 0
++ {e5+2*per} 0 {e5+2*per+tr} {v1} {e5+2*per+w5} {v1} {e5+2*per+w5+tr} 0
++ {e6+2*per} 0 {e6+2*per+tr} {v1} {e6+2*per+w6} {v1} {e6+2*per+w6+tr} 0)
 * precharge and offset storage open at the start edge and close after the ramp
 vpre    pres 0 pwl(0 {v1}
-+ {e1-tff1} {v1} {e1-tff1+tr} 0 {e1+2*per+ramp+per} 0 {e1+2*per+ramp+per+tr} {v1}
-+ {e2-tff2} {v1} {e2-tff2+tr} 0 {e2+2*per+ramp+per} 0 {e2+2*per+ramp+per+tr} {v1}
-+ {e3-tff3} {v1} {e3-tff3+tr} 0 {e3+2*per+ramp+per} 0 {e3+2*per+ramp+per+tr} {v1}
-+ {e4-tff4} {v1} {e4-tff4+tr} 0 {e4+2*per+ramp+per} 0 {e4+2*per+ramp+per+tr} {v1}
-+ {e5-tff5} {v1} {e5-tff5+tr} 0 {e5+2*per+ramp+per} 0 {e5+2*per+ramp+per+tr} {v1}
-+ {e6-tff6} {v1} {e6-tff6+tr} 0 {e6+2*per+ramp+per} 0 {e6+2*per+ramp+per+tr} {v1})
++ {e1-tff1} {v1} {e1-tff1+tr} 0 {e1+2*per+w1+per} 0 {e1+2*per+w1+per+tr} {v1}
++ {e2-tff2} {v1} {e2-tff2+tr} 0 {e2+2*per+w2+per} 0 {e2+2*per+w2+per+tr} {v1}
++ {e3-tff3} {v1} {e3-tff3+tr} 0 {e3+2*per+w3+per} 0 {e3+2*per+w3+per+tr} {v1}
++ {e4-tff4} {v1} {e4-tff4+tr} 0 {e4+2*per+w4+per} 0 {e4+2*per+w4+per+tr} {v1}
++ {e5-tff5} {v1} {e5-tff5+tr} 0 {e5+2*per+w5+per} 0 {e5+2*per+w5+per+tr} {v1}
++ {e6-tff6} {v1} {e6-tff6+tr} 0 {e6+2*per+w6+per} 0 {e6+2*per+w6+per+tr} {v1})
 xbdn    dn_en dns  vdda vssa sg13g2_buf_4
 xbup    up_en ups  vdda vssa sg13g2_buf_4
 xbst    st_en sts  vdda vssa sg13g2_buf_1
@@ -90,10 +106,20 @@ xcore   vdda vssa vbn vcn vbp vcp vchg up_en dn_en st_en pre_en az_en clk cmp
 .include analog/tdc_core.spice
 
 * ---- times for the measurements ----------------------------------------------
-.csparam slot = {slot}
 .csparam tend = {tend}
-.csparam t0   = {e1 + 2*per}
 .csparam per  = {per}
+.csparam z1 = {e1 + 2*per}
+.csparam z2 = {e2 + 2*per}
+.csparam z3 = {e3 + 2*per}
+.csparam z4 = {e4 + 2*per}
+.csparam z5 = {e5 + 2*per}
+.csparam z6 = {e6 + 2*per}
+.csparam w1 = {w1}
+.csparam w2 = {w2}
+.csparam w3 = {w3}
+.csparam w4 = {w4}
+.csparam w5 = {w5}
+.csparam w6 = {w6}
 .csparam r1 = {tff1-tfb1}
 .csparam r2 = {tff2-tfb2}
 .csparam r3 = {tff3-tfb3}
@@ -116,15 +142,17 @@ let vdec = v(xcore.xcmp.pap) - v(xcore.xcmp.pan)
 * decision time is taken as the latch sees it: vdec at the falling edges,
 * interpolated linearly between the last positive and the first negative
 * sample, on a copy of the run linearized to its 20 ps step. A ramp that has
-* not decided by the end of its slot voids the run.
+* not decided one period before its window closes voids the run.
 linearize vdec
 let tstep = time[1] - time[0]
+compose zk values $&z1 $&z2 $&z3 $&z4 $&z5 $&z6
+compose wk values $&w1 $&w2 $&w3 $&w4 $&w5 $&w6
 let dk = vector(6)
 let c = 0
 while c lt 6
-  let tz = t0 + c*slot
+  let tz = zk[c]
   let ts = (floor(tz/per) + 2)*per
-  let lim = tz + slot - 2*per
+  let lim = tz + wk[c] - per
   let ia = floor(ts/tstep + 0.5)
   let va = vdec[ia]
   if va le 0
@@ -143,7 +171,7 @@ while c lt 6
       let ts = tn
       let va = vb
       if ts gt lim
-        echo "a decision fell outside its slot"
+        echo "a decision fell outside its window"
         quit 1
       end
     end
@@ -164,12 +192,12 @@ echo "d5 = $&d5"
 echo "d6 = $&d6"
 
 * ---- least-squares line through five residuals ------------------------------------
-let s1 = d1 - t0
-let s2 = d2 - t0 - slot
-let s3 = d3 - t0 - 2*slot
-let s4 = d4 - t0 - 3*slot
-let s5 = d5 - t0 - 4*slot
-let s6 = d6 - t0 - 5*slot
+let s1 = d1 - z1
+let s2 = d2 - z2
+let s3 = d3 - z3
+let s4 = d4 - z4
+let s5 = d5 - z5
+let s6 = d6 - z6
 compose r values $&r1 $&r2 $&r3 $&r4 $&r5
 compose s values $&s1 $&s2 $&s3 $&s4 $&s5
 let rm = mean(r)

@@ -180,7 +180,7 @@ runs at tt, ss_cold and ff_hot; "record" marks a make target outside CI.
 ====================
 
 The cases below were raised after the plan's review: case 16 by reading the
-plan, checked against the circuit as built, and cases 17 and 18 by
+plan, checked against the circuit as built, and cases 17 to 19 by
 measurements of the built core (doc/failures holds a note on each).
 
 .. list-table::
@@ -218,9 +218,9 @@ measurements of the built core (doc/failures holds a note on each).
        transmission gate to cst (W 4u, PMOS well on the drain) and one to
        vchg. Cst lost its wiring balance and MIM make-up to the gates' added
        capacitance.
-     - CI: the stretch_factor_mismatch row (20 samples at tt, schematic) and the stretch
-       bench on the extracted core at every corner. Record: `make ledger`
-       (the stretch path).
+     - CI: the stretch_factor_mismatch row (20 samples at tt) and the
+       stretch bench at every corner, both on the extracted core. Record:
+       `make ledger` (the stretch path).
    * - 18
      - The stretch bench closed its ramp window 250 ns after the ramp start,
        before the 7.5 ns residual's decision, and took the preamplifier's
@@ -228,7 +228,20 @@ measurements of the built core (doc/failures holds a note on each).
        2 ns with its phase. Both moved the fitted stretch factor by tenths
        from sample to sample and from corner to corner.
      - serious
-     - A 300 ns window, as the logic holds it open until the decision, and
-       decision times from the preamplifier's outputs at the falling clock
-       edges, where the latch compares them.
+     - Each window held 64 ns past its nominal decision, as the logic holds
+       it open until the decision, and decision times from the
+       preamplifier's outputs at the falling clock edges, where the latch
+       compares them.
      - CI: the stretch bench at every corner and under mismatch.
+   * - 19
+     - The steering gate drivers kick the cascode bias lines vcn and vcp by
+       about 2.5 mV at every window edge, and they recover over a few
+       hundred ns, so the stretch factor depends on how long the core
+       precharged before the conversion: 32.042, 32.081 and 32.117 after 84,
+       128 and 228 ns at tt on the extracted core.
+     - costs margin
+     - Open (signoff/pending, precharge_history). The stretch bench
+       precharges at least 128 ns, near the logic's least of 112 ns. 10 pF
+       on each line only cut the change from 0.075 to 0.045.
+     - CI: the stretch bench at every corner; the main bench, whose
+       conversions are 500 ns apart.

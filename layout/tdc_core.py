@@ -265,8 +265,9 @@ def row_plan():
 SHIELDED = ['cf', 'cst']
 
 # Cascode gate lines, their driver inputs and iup take the lowest tracks above
-# the steering row, the up path first, and the preamplifier's outputs the
-# lowest above the comparator row, so that their risers stay short.
+# the steering row, the up path first, and the comparator's inner nets (the
+# preamplifier's outputs, then the second stage, latch and set-reset latch)
+# the lowest above the comparator row, so that their risers stay short.
 NEAR = ['xsw.guc', 'xsw.guv', 'xsw.upt', 'xsw.upb', 'iup', 'xsw.gdc', 'xsw.gdv',
         'xsw.dnb', 'xsw.dnt', 'xsw.nsd', 'xsw.stb', 'xsw.stt',
         'xsw.preb', 'xcmp.pap', 'xcmp.pan', 'xcmp.outp1', 'xcmp.outn1',
@@ -275,7 +276,9 @@ NEAR = ['xsw.guc', 'xsw.guv', 'xsw.upt', 'xsw.upb', 'iup', 'xsw.gdc', 'xsw.gdv',
         'xcmp.clkb', 'cmp']
 
 # Cst's wiring must be four times Cf's. A track runs on past its last riser
-# by this much (um), between the same shields.
+# by this much (um), between the same shields. Cst needs no extra track now:
+# the stretch path's gates and its drain wiring carry its share, and 4 um more
+# of Cf track centres the extracted stretch factor.
 CST_BALANCE = 0.0
 CF_BALANCE = 4.0
 
@@ -626,13 +629,16 @@ def place_group(cell, row, kind, items, x0, base):
 
 def place_row(cell, groups, x0, base, down):
     # A group whose kind ends in '^' sits against the top of the row, so that
-    # the risers of its nets to the channel above stay short.
-    heights = []
-    for kind, items in groups:
-        probe = layout.create_cell('probe')
-        extent = place_group(probe, Row(), kind.rstrip('^'), items, 0.0, 0.0)
-        heights.append(extent.height())
-        layout.delete_cell(probe.cell_index())
+    # the risers of its nets to the channel above stay short. Only such a row
+    # places its groups once on a probe cell, to learn their heights.
+    heights = [0.0] * len(groups)
+    if any(kind.endswith('^') for kind, _ in groups):
+        for index, (kind, items) in enumerate(groups):
+            probe = layout.create_cell('probe')
+            extent = place_group(probe, Row(), kind.rstrip('^'), items, 0.0,
+                                 0.0)
+            heights[index] = extent.height()
+            layout.delete_cell(probe.cell_index())
     row = Row(down)
     x = x0
     top_edge = base

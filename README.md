@@ -43,7 +43,7 @@ The commands are listed below.
 
 | Command | Action |
 |---------|--------|
-| `make check` | the test command: logic library, logic and loop-gain tests, `signoff run` on every configuration, then the pending list |
+| `make check` | the test command: logic library, logic and loop-gain tests, `signoff run` on every configuration (side by side, each into build/check), then the pending list |
 | `make test` | logic library for d_cosim, Icarus test of tdc_logic, pytest |
 | `make sim-main CORNER=tt` | one bench at one corner through `signoff sim` (any bench name after `sim-`) |
 | `make ledger` | capacitor ledger of cf and cst at the three corners, outside CI |
@@ -52,25 +52,23 @@ The commands are listed below.
 
 ## 3 Results
 
-The figures below come from `signoff sim signoff/tdc.toml BENCH --corner C --samples 0` (`--samples 5` for the mismatch row) on the sources of the commit that steers the stretch source at its cascode drain and lifts the comparator's latch to the top of its row, run one bench at a time before that commit. Rows marked schematic are what `signoff run signoff/tdc.toml` judges (run folders build/signoff/mainS_C); rows marked extracted simulate the drawn core's capacitance-only extraction, through signoff/tdc_core.toml for the stretch factor (ext_G_C) and with the core's layout listed in a copy of signoff/tdc.toml for the main bench (mainG_C) and the mismatch row (mm_G5, before the latch was lifted for mm_F8). The vbuf and noise figures are from runs of the same session before the stretch path changed (vbuf_C, noise_tt): the vbuf bench holds no part of the core; the noise bench gave 0.074 at tt again on these sources (chk_noise). The `.ci/run` of the commit reruns every row of both configurations, with 20 and 30 samples for the mismatch rows, and prints them with the pending list.
+The figures below come from one `signoff run signoff/tdc.toml` (run folder build/signoff/tdc) and one `signoff sim signoff/tdc_core.toml stretch --samples 0` (build/signoff/cst2), both on the sources of the commit that lists the drawn core in signoff/tdc.toml, run by hand before that commit. signoff/tdc.toml now simulates the core's capacitance-only extraction in every bench that holds the core (main, stretch, vbuf; each run's netlist carries the 276 extracted devices of the core), while tdc_bias and tdc_vbuf, which are not drawn, and the benches that hold only parts of the core (updown, noise) stay schematic; signoff's table therefore reads "on the schematic" for every row. The `.ci/run` of the commit reruns every row of both configurations and prints them with the pending list.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |-----|-------|----|---------|--------|---------|
-| conversion error (LSB), main | ±1 typical, ±2 | 0 to 1 | -1 to 0 | -1 to 0 | schematic |
 | conversion error (LSB), main | ±1 typical, ±2 | -1 to 0 | -1 to 0 | -2 to -1 | extracted core |
-| offset (LSB), main | reported | 0 | 0 | 0 | both |
-| discard, main | 1 | 1 | 1 | 1 | both |
-| ready time (ns), main, worst | ≤ 440 | 356.4 | 352.5 | 356.4 | schematic |
+| offset (LSB), main | reported | 0 | 0 | 0 | extracted core |
+| discard, main | 1 | 1 | 1 | 1 | extracted core |
 | ready time (ns), main, worst | ≤ 440 | 364.5 | 267.5 | 372.4 | extracted core |
-| analog power (mW), main | ≤ 0.5 at tt | 0.179 (0.186 extracted) | | | both |
-| stretch factor, stretch | 31.68 to 32.32 | 32.04 | 31.97 | 32.08 | extracted core |
-| stretch factor, stretch | 31.68 to 32.32 | 31.87 | | | schematic |
-| stretch factor under mismatch (stretch row) | 31.68 to 32.32, 3 sigma of 20 | 31.88 to 32.21 in 5 samples | | | extracted core |
-| stretch factor under mismatch (stretch row) | 31.68 to 32.32, 3 sigma of 20 | 31.62 to 32.13 (3 sigma of 20, CI of ca773ce) | | | schematic |
-| precharge buffer phase margin (deg), vbuf, least of four states | ≥ 55 | 70.4 | 74.8 | 65.4 | schematic |
-| precision (LSB, estimate from .noise), noise (stretch row) | ≤ 0.2 | 0.075 | | | schematic |
+| analog power (mW), main | ≤ 0.5 at tt | 0.186 | | | extracted core |
+| stretch factor, stretch, signoff/tdc.toml | 31.68 to 32.32 | 32.09 | 31.91 | 32.12 | extracted core |
+| stretch factor, stretch, signoff/tdc_core.toml | 31.68 to 32.32 | 32.08 | 31.92 | 32.12 | extracted core |
+| stretch factor under mismatch (stretch row) | 31.68 to 32.32, 3 sigma of 20 | 31.77 to 32.37 (mean 32.067, sigma 0.100) | | | extracted core |
+| precharge buffer phase margin (deg), vbuf, least of four states | ≥ 55 | 70.4 | 75.0 | 65.4 | extracted core |
+| up/down mismatch (%), 3 sigma of 30 (stretch row) | ±1 | -0.76 to 0.28 | | | schematic |
+| precision (LSB, estimate from .noise), noise (stretch row) | ≤ 0.2 | 0.074 | 0.062 | 0.100 | schematic |
 
-The extracted core meets every main row (conversion_error_typical is judged at tt only, and -2 LSB at ff_hot is within conversion_error), but its main bench takes about an hour a corner, so signoff/tdc.toml still simulates the core's schematic; this stands in signoff/pending. Eight mismatch samples of the extracted stretch factor before the latch was lifted gave a sigma of 0.117 about 32.00, a 3-sigma band of 31.63 to 32.34 that misses both bounds by a few hundredths; the row gates nothing. The up/down mismatch and the noise bench at ss_cold and ff_hot were not rerun on these sources before CI. The drawn core passes DRC and LVS in its own configuration (signoff/tdc_core.toml), which also judges its stretch factor and catches the planted open Cst unit. The capacitor ledger is in doc/capacitor_ledger.rst and the split of the main bench's errors, from an earlier core, in doc/error_split.rst. The model, the logic bench, the reset test, the OpenROAD flow, the datasheet and the two-channel version are not built yet. Every open item is listed in signoff/pending.
+Every main row is met on the extracted core (conversion_error_typical is judged at tt only, and -2 LSB at ff_hot is within conversion_error). The main bench takes about 50 minutes a corner on one thread, most of it the 2048-period settle wait after reset, so a whole CI run takes about an hour against the specification's aim of 30 minutes; looser integration tolerances were tried and dropped (doc/failures/main_bench_tolerance.md). The mismatch band misses its upper bound by 0.05; the row gates nothing. The stretch factor rises by about 0.075 between 84 and 228 ns of precharge before a conversion (doc/failures/stretch_precharge_history.md); the stretch bench precharges at least 128 ns. The drawn core passes DRC and LVS in its own configuration (signoff/tdc_core.toml), which also judges its stretch factor and catches the planted open Cst unit. The capacitor ledger is in doc/capacitor_ledger.rst, the crossed corners in doc/crossings.md, and the split of the main bench's errors, from an earlier core, in doc/error_split.rst. The model, the logic bench, the reset test, the OpenROAD flow, the datasheet and the two-channel version are not built yet. Every open item is listed in signoff/pending.
 
 ## 4 Files
 

@@ -36,25 +36,27 @@ and prints build/crossings/spec/table.md. It exits non-zero when a binding row i
 
 ## 3 Results
 
-The table below holds the figures of the run of `make crossings` on 22 December 2026 from 20:29 to 20:45 UTC, on the sources of commit 6775867 (the core without estimated wire loads, since it is drawn). The phase margin is the least of the four that the vbuf bench prints at each corner. The run exited non-zero, because the stretch factor missed its limit.
+The table below holds the figures of one run of the command of `make crossings` on 23 December 2026 from 08:34 to 08:45 UTC, with `-j 5` in place of `-j 2`, on the sources of the commit that lists the drawn core in signoff/tdc.toml, before that commit. The crossings configuration lists the core with its layout, as signoff/tdc.toml does, so the stretch and vbuf benches simulate the extracted core (276 extracted devices in each run's netlist); the noise, updown and comp benches hold parts of the core and stay schematic. The phase margin is the least of the four that the vbuf bench prints at each corner. The run exited non-zero, because the stretch factor and the up/down mismatch missed.
 
 | Figure                          | ss_hot | ff_cold | ff_hot_low | tt_bcs | ss_cold_bcs | ff_hot_wcs | Limit          | Result |
 |---------------------------------|--------|---------|------------|--------|-------------|------------|----------------|--------|
-| stretch factor                  | 31.678 | 32.068  | 31.719     | 31.920 | 31.046      | 31.426     | 31.68 to 32.32 | missed at 3 |
-| Tff shift (LSB)                 | -1.12  | -0.44   | -1.59      | -0.71  | -1.49       | -1.02      | printed        |        |
-| phase margin (deg)              | 78.1   | 63.8    | 67.8       | 66.6   | 68.6        | 73.3       | at least 55    | met    |
-| precision (LSB, estimate)       | 0.094  | 0.062   | 0.096      | 0.081  | 0.075       | 0.082      | 0.2, printed   | met    |
+| stretch factor                  | 31.618 | 32.083  | 31.975     | 32.085 | 31.596      | 31.601     | 31.68 to 32.32 | missed at 3 |
+| Tff shift (LSB)                 | -2.17  | -1.10   | -2.23      | -1.52  | -1.54       | -2.13      | printed        |        |
+| phase margin (deg)              | 76.9   | 63.2    | 66.6       | 65.6   | 67.5        | 72.4       | at least 55    | met    |
+| precision (LSB, estimate)       | 0.096  | 0.061   | 0.101      | 0.081  | 0.071       | 0.084      | 0.2, printed   | met    |
 | up/down mismatch (%)            | -0.51  | -0.14   | -0.36      | -0.37  | -1.32       | -0.11      | ±1, printed    | missed at 1 |
-| comparator delay, 0.456 V (ns)  | 4.09   | 2.91    | 2.38       | 2.65   | 2.99        | 4.20       | printed        |        |
-| comparator delay, 0.6 V (ns)    | 4.23   | 2.90    | 2.37       | 2.64   | 3.02        | 4.31       | printed        |        |
-| comparator delay, 0.756 V (ns)  | 4.04   | 2.86    | 2.35       | 2.62   | 2.94        | 4.26       | printed        |        |
-| comparator offset, 0.456 V (mV) | -0.57  | -0.07   | -0.02      | -0.04  | -0.17       | -0.50      | printed        |        |
-| comparator offset, 0.6 V (mV)   | -0.38  | -0.06   | -0.01      | -0.04  | -0.11       | -0.41      | printed        |        |
-| comparator offset, 0.756 V (mV) | -0.12  | -0.04   | -0.00      | -0.02  | -0.04       | -0.23      | printed        |        |
+| comparator delay, 0.456 V (ns)  | 0.95   | 0.73    | 0.61       | 0.66   | 0.74        | 1.05       | printed        |        |
+| comparator delay, 0.6 V (ns)    | 0.95   | 0.72    | 0.60       | 0.66   | 0.72        | 1.05       | printed        |        |
+| comparator delay, 0.756 V (ns)  | 0.93   | 0.72    | 0.62       | 0.66   | 0.72        | 1.03       | printed        |        |
+| comparator offset, 0.456 V (mV) | 0.001  | 0.002   | 0.003      | 0.001  | 0.000       | 0.004      | printed        |        |
+| comparator offset, 0.6 V (mV)   | 0.002  | 0.001   | 0.003      | 0.000  | 0.000       | 0.022      | printed        |        |
+| comparator offset, 0.756 V (mV) | 0.006  | 0.008   | 0.005      | 0.002  | 0.001       | 0.055      | printed        |        |
+
+The previous run (22 December, sources of 6775867, schematic core, stretch bench with a 250 ns window) gave a stretch factor of 31.678, 32.068, 31.719, 31.920, 31.046 and 31.426 at these corners, comparator delays of 2.4 to 4.3 ns (the comparator has changed since), and the same up/down mismatch.
 
 ## 4 Misses
 
-The stretch factor misses at ss_hot (31.678, by 0.002), ss_cold_bcs (31.05) and ff_hot_wcs (31.43). At both of the last two the MOS corner is set against the opposite capacitor corner, so the MIM units move one way and the mirror-drain loss under the steering cascodes, which the stretch node's junction copies balance, moves the other (doc/capacitor_ledger.rst). The balance was set at the three locked corners only. These cases are not mended and stand in the pending list.
+The stretch factor misses at ss_hot (31.618), ss_cold_bcs (31.596) and ff_hot_wcs (31.601), each by about 0.07. At the last two the MOS corner is set against the opposite capacitor corner, so the MIM units move one way and the mirror-drain loss under the steering cascodes, which the stretch node's junction copies balance, moves the other (doc/capacitor_ledger.rst). ss_hot differs from the locked ss_cold corner (31.91) only in its temperature, 85 C against -20 C; its cause was not looked into. The balance was set at the three locked corners only. These cases are not mended and stand in the pending list.
 
 The up/down mismatch without a mismatch draw is -1.32 % at ss_cold_bcs. There the low rhigh of the bcs corner shrinks the cascode-bias drops of tdc_bias, so the mirror devices under the cascodes are closest to triode. Lengthening those resistors by a quarter, for the res_bcs corner of ff_hot, brought the earlier -4.25 % here down to this figure, but a bias that does not rest on rhigh alone is needed to close it.
 

@@ -20,3 +20,8 @@ extracted core (Cf wiring balance 26 um) the stretch factor went from 31.94,
 (`signoff sim signoff/tdc_core.toml stretch`), so the spread over corners
 that the earlier notes on the drawn core chased was, at least in part, this
 window. The Cf wiring balance was then set for the new figures.
+
+Later, to shorten the run, each window closes 64 ns after its own nominal
+decision (32 times its residual) and the next conversion follows after at
+least 128 ns of precharge; that change moved the factor through the
+precharge time, not the window (doc/failures/stretch_precharge_history.md).
