@@ -38,8 +38,8 @@ signoff: cosim layout
 # SIGNOFF OPEN (every open row on the pending list) exits 0, FAIL and ERROR
 # stop the run after the pending list is printed. The configurations run side
 # by side, each into its own log, because the whole TDC's main bench holds
-# three cores for most of its run while the others fall idle; the logs are
-# printed whole when both have ended.
+# three cores for most of its run while the others fall idle. Each log is
+# printed whole once its own run has ended, in the loop's order.
 check: test layout
 	mkdir -p build/check; \
 	pids=""; \

@@ -36,9 +36,10 @@
 
 * ---- clock edges e(k) ------------------------------------------------------------
 * The front window of the first conversion ends on edge e1 = 40 ns. After a
-* window closes, precharge and offset storage run at least 120 ns (the logic
-* gives 28 periods, 112 ns) before the next front window opens, up to 8 ns
-* before its edge. Each edge stays on the clock's grid.
+* window closes, precharge and offset storage run at least gap - per - 8 ns
+* = 128 ns (the logic gives at least 28 periods, 112 ns) before the next
+* front window opens, up to 8 ns before its edge. Each edge stays on the
+* clock's grid.
 .param gap = 140n
 .param e1 = 40n
 .param e2 = {e1 + per*ceil((2*per + w1 + gap)/per)}
