@@ -65,8 +65,8 @@ check: test layout
 # the table of the last run.
 crossings:
 	status=0; \
-	signoff sim signoff/crossings/crossings.toml stretch vbuf noise updown comp \
-	    --samples 0 -j 2 --out build/crossings || status=$$?; \
+	signoff sim signoff/crossings/crossings.toml settle bias stretch history \
+	    vbuf noise updown comp --samples 0 -j 2 --out build/crossings || status=$$?; \
 	cat build/crossings/spec/table.md; \
 	exit $$status
 

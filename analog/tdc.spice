@@ -6,7 +6,7 @@
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 valid discard overrange ready offset0 offset1 offset2 offset3 offset4 offset5 offset6 offset7
 
 * ---- bias and precharge buffer ------------------------------------------------
-xbias   vdda vssa iref vbn vcn vbp vcp tdc_bias
+xbias   vdda vssa iref vbn vcn vcd vbp vcp tdc_bias
 xvbuf   vdda vssa vbn vcn vchg tdc_vbuf
 
 * ---- input buffers -------------------------------------------------------------
@@ -19,7 +19,7 @@ xbcal   calb   cal   vddd vssa sg13g2_buf_1
 xwclk   clkb   vssa  cparasitic c=30f
 
 * ---- stretcher core --------------------------------------------------------------
-xcore   vdda vssa vbn vcn vbp vcp vchg up_en dn_en st_en pre_en az_en clkb cmp
+xcore   vdda vssa vbn vcn vcd vbp vcp vchg up_en dn_en st_en pre_en az_en clkb cmp
 + tdc_core
 
 * ---- logic ----------------------------------------------------------------------

@@ -9,7 +9,7 @@
 * opens carries only switch charge, the same in every conversion. Every
 * device on cf has four copies on cst in the same state.
 
-.subckt tdc_switches vdda vssa vcn vcp iup idn ist vchg cf cst up_en dn_en
+.subckt tdc_switches vdda vssa vcn vcd vcp iup idn ist vchg cf cst up_en dn_en
 + st_en pre_en
 
 * ---- logic-level drivers ------------------------------------------------------
@@ -26,13 +26,13 @@ xdvst2  stt   stb   vdda vssa sg13g2_inv_1
 xdvpr1  preb  pre_en vdda vssa sg13g2_inv_4
 
 * ---- cascode gate drivers, NMOS cascodes --------------------------------------
-* Each gate goes up to vcn through a strong PMOS, its well on vcn to keep the
-* threshold low, and down to vssa through a weak NMOS. The twin that turns on
-* is then always ahead of the one that turns off, so the mirror drain never
-* loses its path.
-xmgdcp  gdc   dnb  vcn  vcn  sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* Each gate goes up to vcd, the drivers' own copy of vcn, through a strong
+* PMOS, its well on vcd to keep the threshold low, and down to vssa through a
+* weak NMOS. The twin that turns on is then always ahead of the one that turns
+* off, so the mirror drain never loses its path.
+xmgdcp  gdc   dnb  vcd  vcd  sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmgdcn  gdc   dnb  vssa vssa sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmgdvp  gdv   dnt  vcn  vcn  sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmgdvp  gdv   dnt  vcd  vcd  sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmgdvn  gdv   dnt  vssa vssa sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---- cascode gate drivers, PMOS cascodes ----------------------------------------
@@ -44,8 +44,8 @@ xmguvn  guv   upb  vcp  vssa sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68
 
 * ---- bias decoupling ------------------------------------------------------------
 * Every gate that turns on takes about 10 fC from its bias line. 10 pF of
-* gate holds the step to 1 mV, and the bias recovers between conversions.
-xmcvcn  vssa  vcn  vssa vssa sg13_lv_nmos w=26u l=26u as=8.84p ad=8.84p ps=52.68u pd=52.68u
+* gate holds the step to a few mV, and the bias recovers between conversions.
+xmcvcn  vssa  vcd  vssa vssa sg13_lv_nmos w=26u l=26u as=8.84p ad=8.84p ps=52.68u pd=52.68u
 xmcvcp  vdda  vcp  vdda vdda sg13_lv_pmos w=26u l=26u as=8.84p ad=8.84p ps=52.68u pd=52.68u
 * The dumps swing the current into vchg by 19 uA when a window opens. The
 * precharge buffer's loop also needs at least 3 pF here with precharge off.

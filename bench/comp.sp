@@ -61,7 +61,7 @@
 vdda    vdda 0 {vdd}
 vssa    vssa 0 0
 iref    vdda iref 10u
-xbias   vdda vssa iref vbn vcn vbp vcp tdc_bias
+xbias   vdda vssa iref vbn vcn vcd vbp vcp tdc_bias
 
 * ---- clock, 250 MHz through the core's clock buffer --------------------------------
 * The clock runs from 40 ns before each crossing to the end of its slot and is

@@ -20,7 +20,7 @@
 vdda    vdda 0 {vdd}
 vssa    vssa 0 0
 iref    vdda iref 10u
-xbias   vdda vssa iref vbn vcn vbp vcp tdc_bias
+xbias   vdda vssa iref vbn vcn vcd vbp vcp tdc_bias
 vchg    vchg 0 {vch}
 
 * ---- window levels at the end states ------------------------------------------
@@ -37,7 +37,7 @@ vcst    cst   0 pwl(0 {vch} {t0} {vch} {t0+tleg} {vch-swing} {t0+2*tleg} {vch})
 
 * ---- real blocks on cf and cst ---------------------------------------------------------
 xsrc    vdda vssa vbn vcn vbp vcp iup idn ist tdc_sources
-xsw     vdda vssa vcn vcp iup idn ist vchg cf cst up_en dn_en st_en pre_en
+xsw     vdda vssa vcn vcd vcp iup idn ist vchg cf cst up_en dn_en st_en pre_en
 + tdc_switches
 .include analog/tdc_switches.spice
 .include analog/tdc_sources.spice
@@ -55,10 +55,10 @@ vcfu    cfu   0 pwl(0 {vch} {t0} {vch} {t0+tleg} {vch-swing} {t0+2*tleg} {vch})
 vcsh    csth  0 {vch}
 vwon    won   0 {vdd}
 xsrcd   vdda vssa vbn vcn vbp vcp iupd idnd istd tdc_sources
-xswd    vdda vssa vcn vcp iupd idnd istd vchg cfd csth vssa won vssa vssa
+xswd    vdda vssa vcn vcd vcp iupd idnd istd vchg cfd csth vssa won vssa vssa
 + tdc_switches
 xsrcu   vdda vssa vbn vcn vbp vcp iupu idnu istu tdc_sources
-xswu    vdda vssa vcn vcp iupu idnu istu vchg cfu csth won vssa vssa vssa
+xswu    vdda vssa vcn vcd vcp iupu idnu istu vchg cfu csth won vssa vssa vssa
 + tdc_switches
 
 * ---- element copies on nodes of their own ---------------------------------------------

@@ -13,9 +13,12 @@ import sys
 
 import numpy as np
 
-# ---- data files of each bench ------------------------------------------------
+# ---- data files of each bench and the figure each one gives -------------------
 LOOPS = {
-    "vbuf": ("vbuf_on.dat", "vbuf_off.dat", "vbuf_front.dat", "vbuf_back.dat"),
+    "vbuf": (("vbuf_on.dat", "pm_deg"), ("vbuf_off.dat", "pm_deg"),
+             ("vbuf_front.dat", "pm_deg"), ("vbuf_back.dat", "pm_deg")),
+    "bias": (("bias_vbn.dat", "vbn_pm_deg"), ("bias_vcn.dat", "vcn_pm_deg"),
+             ("bias_vcd.dat", "vcd_pm_deg"), ("bias_vcp.dat", "vcp_pm_deg")),
 }
 
 
@@ -129,18 +132,18 @@ def main(argv):
         if bench not in LOOPS:
             print(f"loopgain: unknown bench {bench}", file=sys.stderr)
             return 2
-        for name in LOOPS[bench]:
+        for name, figure in LOOPS[bench]:
             path = os.path.join(folder, name)
             try:
                 margin, unity = phase_margin(*read_loop(path))
             except LoopGainError as error:
                 print(f"loopgain: {name}: {error}", file=sys.stderr)
                 return 1
-            results.append((name, margin, unity))
+            results.append((name, figure, margin, unity))
 
-    for name, margin, unity in results:
+    for name, figure, margin, unity in results:
         print(f"# {name}: unity gain at {unity / 1e6:.3f} MHz", file=sys.stderr)
-        print(f"pm_deg = {margin:.2f}")
+        print(f"{figure} = {margin:.2f}")
     return 0
 
 

@@ -2,27 +2,34 @@
 * ----------------------------------------------------------------------------
 * main.sp   whole TDC from power-up through seven conversions
 * ----------------------------------------------------------------------------
-* Supplies and reference ramp from zero over 1 us, and reset is released 2 us
-* after the start of the ramp, long before the sources settle. The logic
-* holds ready low for 2048 periods after reset, then calibrates, so the first
-* conversion comes 8.8 us after the release. Conversion k starts at phase
-* ph(k) after clock edge b(k) and lasts d(k). The clock starts 25 periods
+* Supplies and reference ramp from zero over 1 us, and reset is released when
+* they reach their final values, before the bias settles. The logic holds
+* ready low for 384 periods after reset, then calibrates, so the first
+* conversion comes 2.2 us after the release. Conversion k starts at phase
+* ph(k) after clock edge b(k) and lasts d(k), and its slot s(k) holds its
+* ready time at the slowest corner and about 40 ns more. The clock starts 25 periods
 * before the release: each clock edge costs the simulator about 60 steps,
 * and the logic needs only a few edges in reset.
 
 .param per  = 4n
 .param tr   = 100p
 .param tclk = {trst - 100n}
-.param trst = 2u
-.param slot = 500n
-.param b1   = {trst + 8.8u}
-.param b2   = {b1 + slot}
-.param b3   = {b1 + 2*slot}
-.param b4   = {b1 + 3*slot}
-.param b5   = {b1 + 4*slot}
-.param b6   = {b1 + 5*slot}
-.param b7   = {b1 + 6*slot}
-.param tend = {b7 + 760n}
+.param trst = 1u
+.param s1   = 320n
+.param s2   = 320n
+.param s3   = 480n
+.param s4   = 400n
+.param s5   = 320n
+.param s6   = 260n
+.param s7   = 480n
+.param b1   = {trst + 2.2u}
+.param b2   = {b1 + s1}
+.param b3   = {b2 + s2}
+.param b4   = {b3 + s3}
+.param b5   = {b4 + s4}
+.param b6   = {b5 + s5}
+.param b7   = {b6 + s6}
+.param tend = {b7 + s7}
 
 * ---- intervals ----------------------------------------------------------------
 * one period plus one LSB (offset), a residual of 4.5 ns with the stop 0.75 ns
@@ -101,7 +108,6 @@ clr  ready 0 5f
 .csparam b5 = {b5}
 .csparam b6 = {b6}
 .csparam b7 = {b7}
-.csparam slot = {slot}
 .csparam tend = {tend}
 .csparam vh = {0.5*vddd}
 .csparam p1 = {b1+ph1+d1}
@@ -129,22 +135,22 @@ let ok = v(valid) gt half
 let dis = v(discard) gt half
 
 * ---- results, read 20 ns before the next slot -----------------------------------
-let t = b1 + slot - 20n
+let t = b2 - 20n
 meas tran code1 find code at=$&t
 meas tran valid1 find ok at=$&t
-let t = b2 + slot - 20n
+let t = b3 - 20n
 meas tran code2 find code at=$&t
 meas tran valid2 find ok at=$&t
-let t = b3 + slot - 20n
+let t = b4 - 20n
 meas tran code3 find code at=$&t
 meas tran valid3 find ok at=$&t
-let t = b4 + slot - 20n
+let t = b5 - 20n
 meas tran valid4 find ok at=$&t
 meas tran discard4 find dis at=$&t
-let t = b5 + slot - 20n
+let t = b6 - 20n
 meas tran valid5 find ok at=$&t
 meas tran discard5 find dis at=$&t
-let t = b6 + slot - 20n
+let t = b7 - 20n
 meas tran code6 find code at=$&t
 meas tran valid6 find ok at=$&t
 let t = tend - 20n

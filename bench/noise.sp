@@ -14,7 +14,7 @@
 vdda    vdda 0 {vdd}
 vssa    vssa 0 0
 iref    vdda iref 10u
-xbias   vdda vssa iref vbn vcn vbp vcp tdc_bias
+xbias   vdda vssa iref vbn vcn vcd vbp vcp tdc_bias
 xvbuf   vdda vssa vbn vcn vchg tdc_vbuf
 
 * ---- window levels through kit drivers ---------------------------------------------
@@ -31,7 +31,7 @@ xbpre   pre_en pres vdda vssa sg13g2_buf_1
 vaz     az_en 0 0
 vclk    clk 0 {vdd}
 xsrc    vdda vssa vbn vcn vbp vcp iup idn ist tdc_sources
-xsw     vdda vssa vcn vcp iup idn ist vchg cf cst up_en dn_en st_en pre_en
+xsw     vdda vssa vcn vcd vcp iup idn ist vchg cf cst up_en dn_en st_en pre_en
 + tdc_switches
 xcap    cf cst vssa tdc_caps
 xcmp    vdda vssa vbn vcn cst cf clk az_en cmp tdc_comp
@@ -93,6 +93,7 @@ alter iin acmag=1
 noise v(xcmp.pap, xcmp.pan) iin dec 20 500k 10g
 let vpre = onoise_total/$gainv
 
+
 * ---- kT/C at release ---------------------------------------------------------------------
 * Cf and Cst keep the kT/C of their precharge switches, and each 100 fF storage
 * capacitor of the comparator keeps its own, referred to the input through
@@ -107,5 +108,13 @@ let slope = $istv/$cstv
 let prec = vn/(slope*4e-9)
 echo "preamp noise $&vpre V, kT/C $&vktc V, slope $&slope V/s"
 echo "precision_lsb = $&prec"
+
+* ---- noise on vbn, for the record ----------------------------------------------------
+* The analysis above holds every device of the bias, so the noise of the vbn
+* buffer reaches the estimate through the source currents and the comparator
+* tails. Its level on vbn over the same band is printed alone.
+noise v(vbn) iin dec 20 500k 10g
+let vbnn = onoise_total*1e6
+echo "vbn_noise_uv = $&vbnn"
 .endc
 .end

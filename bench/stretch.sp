@@ -5,8 +5,10 @@
 * Six conversions. Conversion k opens the front window Tff before clock edge
 * e(k), and closes the back window Tfb at e(k) + 8 ns, where the ramp starts.
 * The stretch factor is the slope of a least-squares line through the first
-* five, whose residuals run from 0.5 to 7.5 ns. Conversions 5 and 6 reach
-* 3.5 ns with Tff near 4 and near 8 ns.
+* five, whose residuals are 0.5, 2.5, 5, 7.5 and 3.5 ns. Conversions 5 and 6
+* reach 3.5 ns with Tff near 4 and near 8 ns. The decision times bend off a
+* line by up to 1.6 ns, so leaving out any of the five moves the factor by
+* 0.06 to 0.1, and all five are kept.
 
 .param per  = 4n
 .param tr   = 50p
@@ -21,12 +23,15 @@
 
 * ---- stretch window of each conversion ---------------------------------------
 * The logic holds the stretch window open until the comparator decides, so
-* each window here stays open 64 ns past its nominal decision, 32 times its
-* residual: past the preamplifier's lag (about 11 ns on the extracted core)
-* and a stretch factor 3 % off. A window of 250 ns for every conversion once
-* closed before the 7.5 ns residual's decision, whose time then followed the
-* end of the window and the next precharge instead of the ramp.
-.param marg = 64n
+* each window here stays open marg past its nominal decision, 32 times its
+* residual. The decision comes later than that by the preamplifier's lag
+* (about 11 ns on the extracted core) and, with a stretch factor 3 % off, by
+* up to 7.2 ns more at the 7.5 ns residual; the search below stops one period
+* before the window closes. 11 + 7.2 + 4 = 22.2 ns, and marg = 24 ns keeps
+* the edges on the clock's grid. A window of 250 ns for every conversion
+* once closed before the 7.5 ns residual's decision, whose time then
+* followed the end of the window and the next precharge instead of the ramp.
+.param marg = 24n
 .param w1 = {32*(tff1-tfb1) + marg}
 .param w2 = {32*(tff2-tfb2) + marg}
 .param w3 = {32*(tff3-tfb3) + marg}
@@ -35,18 +40,18 @@
 .param w6 = {32*(tff6-tfb6) + marg}
 
 * ---- clock edges e(k) ------------------------------------------------------------
-* The front window of the first conversion ends on edge e1 = 40 ns. After a
-* window closes, precharge and offset storage run at least gap - per - 8 ns
-* = 128 ns (the logic gives at least 28 periods, 112 ns) before the next
-* front window opens, up to 8 ns before its edge. Each edge stays on the
-* clock's grid.
-.param gap = 140n
+* The front window of the first conversion ends on edge e1 = 40 ns. Precharge
+* and offset storage restart one period after a window closes and run at
+* least pch = 112 ns, the 28 periods that the logic gives at least, until
+* the next front window opens, Tff before its edge. Each edge is the first
+* on the clock's grid that allows this.
+.param pch = 112n
 .param e1 = 40n
-.param e2 = {e1 + per*ceil((2*per + w1 + gap)/per)}
-.param e3 = {e2 + per*ceil((2*per + w2 + gap)/per)}
-.param e4 = {e3 + per*ceil((2*per + w3 + gap)/per)}
-.param e5 = {e4 + per*ceil((2*per + w4 + gap)/per)}
-.param e6 = {e5 + per*ceil((2*per + w5 + gap)/per)}
+.param e2 = {e1 + per*ceil((3*per + w1 + pch + tff2)/per)}
+.param e3 = {e2 + per*ceil((3*per + w2 + pch + tff3)/per)}
+.param e4 = {e3 + per*ceil((3*per + w3 + pch + tff4)/per)}
+.param e5 = {e4 + per*ceil((3*per + w4 + pch + tff5)/per)}
+.param e6 = {e5 + per*ceil((3*per + w5 + pch + tff6)/per)}
 .param tend = {e6 + 2*per + w6 + 2*per}
 
 * ---- supplies and reference ----------------------------------------------------
@@ -100,9 +105,9 @@ xbpre   pre_en pres vdda vssa sg13g2_buf_1
 xbaz    az_en pres vdda vssa sg13g2_buf_1
 
 * ---- blocks ------------------------------------------------------------------------
-xbias   vdda vssa iref vbn vcn vbp vcp tdc_bias
+xbias   vdda vssa iref vbn vcn vcd vbp vcp tdc_bias
 xvbuf   vdda vssa vbn vcn vchg tdc_vbuf
-xcore   vdda vssa vbn vcn vbp vcp vchg up_en dn_en st_en pre_en az_en clk cmp
+xcore   vdda vssa vbn vcn vcd vbp vcp vchg up_en dn_en st_en pre_en az_en clk cmp
 + tdc_core
 .include analog/tdc_core.spice
 

@@ -33,8 +33,8 @@ xbpre   pre_en pres vdda vssa sg13g2_buf_1
 vaz     az_en 0 {vdd}
 
 * ---- blocks ----------------------------------------------------------------------
-xbias   vdda vssa iref vbn vcn vbp vcp tdc_bias
-xcore   vdda vssa vbn vcn vbp vcp vchg up_en dn_en st_en pre_en az_en clk cmp
+xbias   vdda vssa iref vbn vcn vcd vbp vcp tdc_bias
+xcore   vdda vssa vbn vcn vcd vbp vcp vchg up_en dn_en st_en pre_en az_en clk cmp
 + tdc_core
 .include analog/tdc_core.spice
 

@@ -198,15 +198,16 @@ measurements of the built core (doc/failures holds a note on each).
        settling and stores a wrong K. A short reset in a conversion left no
        precharge ahead of calibration.
      - serious
-     - After reset the logic holds ready low for 2048 clock periods (8.2 us)
-       while the sources settle, then runs a full precharge, the calibration
-       conversion and a precharge before ready, and retries a calibration
-       that ends in overrange. An earlier fix that only asked for reset to be
-       held 10 us failed when reset came early (K = -28, errors of tens of
-       LSB).
-     - CI: main bench, reset released 2 us after the supplies start to rise,
-       at every corner, and the logic's Icarus test that ready stays low
-       through the wait.
+     - After reset the logic holds ready low while the sources settle, then
+       runs a full precharge, the calibration conversion and a precharge
+       before ready, and retries a calibration that ends in overrange. An
+       earlier fix that only asked for reset to be held 10 us failed when
+       reset came early (K = -28, errors of tens of LSB). The wait was 2048
+       periods (8.2 us) until the vbn buffer of case 22 brought the settling
+       within 1.5 us, and is now 384 periods (1.54 us).
+     - CI: main bench, reset released when the supplies reach their final
+       values, at every corner; the settle bench (bias_settling row); the
+       logic's Icarus test that ready stays low through the wait.
    * - 17
      - The stretch source's twin steering cascodes (W 0.625u) differ in Vt by
        about 14 mV at one sigma, so ist and its 0.8 pF of balance junctions
@@ -240,8 +241,95 @@ measurements of the built core (doc/failures holds a note on each).
        precharged before the conversion: 32.042, 32.081 and 32.117 after 84,
        128 and 228 ns at tt on the extracted core.
      - costs margin
-     - Open (signoff/pending, precharge_history). The stretch bench
-       precharges at least 128 ns, near the logic's least of 112 ns. 10 pF
-       on each line only cut the change from 0.075 to 0.045.
-     - CI: the stretch bench at every corner; the main bench, whose
-       conversions are 500 ns apart.
+     - Bias lines driven by buffers (case 22), and the down twins' gate
+       drivers on a line of their own, vcd (case 23). The remaining change
+       is in signoff/pending (precharge_history).
+     - CI: the history bench at every corner (precharge_history row), and
+       the stretch bench, which precharges the least the logic gives,
+       112 ns.
+
+4. Review of the changes after the drawn core
+=============================================
+
+The changes after the drawn core (bias settling, bias-line kicks, window
+charge, the stretch factor's centre and spread, and the time of the check)
+were checked by one reviewer who read the specification, the plan and the
+design as built, by hand and without simulation. The table below lists its
+findings with their covering runs. Cases 20, 21 and 23 belong to the window
+charge and the stretch factor's spread, which are built after the bias, and
+their fixes and covering benches land with that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - A stop 0.1 ns before a rising edge, about one stop in forty, gives a
+       0.1 ns runt on up_en. A chain of kit cells does not pass it, so a
+       window padded after the logic stays near 0.1 ns and that conversion
+       loses about 8 LSB. A stretch window started on the unpadded edge makes
+       residuals below the padding over 32 late by up to 0.24 LSB.
+     - serious
+     - Padding, if used, is done in the logic by closing each window on the
+       falling clock edge after its rising edge, with the stretch window
+       started after the same edge. Not built yet (signoff/pending,
+       window_charge).
+     - Window work: the main bench's conversion with a stop 0.1 ns before a
+       clock edge, and the window bench from a back fine time of 0.
+   * - 21
+     - Padding does not remove the aftermath of the front window. Mirrored
+       100 ps edges with both twins partly off for about 80 ps collect about
+       1.5 fC on iup, which reaches cf with a 0.7 ns time constant, so a
+       0.125 ns window gets a tenth and a 4 ns window all of it, 0.56 LSB
+       apart against 0.25 LSB.
+     - serious
+     - The twins stay make-before-break on both edges with a fixed skew, so
+       the aftermath is the same for every window. Not built yet
+       (signoff/pending, window_charge).
+     - Window work: the window bench's sweep of the gap after the front
+       window, and the main bench's stops 0.75 ns after the front window and
+       inside the padding.
+   * - 22
+     - A vbn buffer near 70 uA, and vcn and vcp fed at 3 kOhm in their rhigh
+       form at about 114 uA each, add about 0.36 mW to 0.186 mW, 0.54 mW
+       against the specification's 0.5 mW. A bare diode instead leaves the
+       bottom drains near 0 V.
+     - costs margin
+     - The generators stay and feed single-stage buffers: vbn at 58 uA
+       (PMOS pair in weak inversion, gm 0.6 to 0.8 mS), vcn, vcd and vcp at
+       12 to 24 uA, 131 uW together at tt. The generators hang on the
+       reference node so that the cascode lines rise with vbn at power-up
+       (doc/failures, bias_power_up_order).
+     - CI: analog_power in the main bench; the bias bench, with a phase
+       margin row for each buffer and the idle power of each block; the
+       settle bench (bias_settling, reference_settling).
+   * - 23
+     - Centring alone cannot hold every corner. The locked corners read
+       31.91 to 32.12 and the crossings 31.60 to 32.09, so moving tt within
+       0.03 of 32 takes three crossings to 31.48 to 31.57, and the mismatch
+       band at a centre 0.03 off is 0.33 wide against 0.32.
+     - costs margin
+     - The spread's cause is found and narrowed first, and the centre is set
+       on the mean of the nine corners. Not built yet (signoff/pending,
+       crossing_stretch_factor, stretch_factor_spread). The bias of case 22
+       moved the factor to 32.05, 31.80 and 32.26 at the locked corners.
+     - CI: the stretch bench at the locked corners. Record: `make
+       crossings`.
+   * - 24
+     - The time budgets did not agree: a 512-period wait leaves the main
+       bench near 27.5 minutes a corner, 341 periods would calibrate before
+       the bias settles, the rest of the check needs more than 70
+       CPU-minutes, and the stretch bench's 20 samples about 100 of them.
+     - costs margin
+     - The main bench releases reset when the supplies reach their final
+       values, waits 384 periods and gives each conversion a slot fitted to
+       its ready time. The stretch bench keeps its five-point fit with 24 ns
+       of window margin and 112 ns of precharge.
+     - The clean-clone CI run's time, recorded in the README with the sum
+       of its runs' CPU time.
+

@@ -92,9 +92,9 @@ STEERING_ROW = [
         ('xsw.xmgdcn', 'drv_dn_n', 'xsw.gdc', 'xsw.dnb', 'vssa'),
         ('xsw.xmgdvn', 'drv_dn_n', 'xsw.gdv', 'xsw.dnt', 'vssa'),
     ]),
-    ('P:vcn', [
-        ('xsw.xmgdcp', 'drv_dn_p', 'xsw.gdc', 'xsw.dnb', 'vcn'),
-        ('xsw.xmgdvp', 'drv_dn_p', 'xsw.gdv', 'xsw.dnt', 'vcn'),
+    ('P:vcd', [
+        ('xsw.xmgdcp', 'drv_dn_p', 'xsw.gdc', 'xsw.dnb', 'vcd'),
+        ('xsw.xmgdvp', 'drv_dn_p', 'xsw.gdv', 'xsw.dnt', 'vcd'),
     ]),
     ('S', [
         ('xsw.xdvdn1', 'sg13g2_inv_4', {'Y': 'xsw.dnb', 'A': 'dn_en'}),
@@ -174,7 +174,7 @@ def source_row():
     row.append(('xsrc.xmxn2', 'source', 'vssa', 'vssa', 'vssa'))
     return [('N', row), ('N', [
         ('xsrc.xmfdc', 'feed_cas', 'xsrc.pgate', 'vcn', 'xsrc.nfd'),
-        ('xsw.xmcvcn', 'dec_n', 'vssa', 'vcn', 'vssa'),
+        ('xsw.xmcvcn', 'dec_n', 'vssa', 'vcd', 'vssa'),
         ('xsw.xmcvch', 'dec_chg', 'vssa', 'vchg', 'vssa'),
     ]), ('N', [('xsrc.xmjs%d' % i, 'junction', 'ist', 'vssa', 'ist')
                for i in range(1, 31)]
@@ -282,7 +282,7 @@ NEAR = ['xsw.guc', 'xsw.guv', 'xsw.upt', 'xsw.upb', 'iup', 'xsw.gdc', 'xsw.gdv',
 CST_BALANCE = 0.0
 CF_BALANCE = 4.0
 
-PORTS = ['vdda', 'vssa', 'vbn', 'vcn', 'vbp', 'vcp', 'vchg', 'up_en',
+PORTS = ['vdda', 'vssa', 'vbn', 'vcn', 'vcd', 'vbp', 'vcp', 'vchg', 'up_en',
          'dn_en', 'st_en', 'pre_en', 'az_en', 'clk', 'cmp']
 
 # ----------------------------------------------------------------------------

@@ -3,7 +3,7 @@
 // ----------------------------------------------------------------------------
 
 module tdc_control #(
-  parameter int unsigned NSETTLE = 2048  // periods after reset before the first precharge
+  parameter int unsigned NSETTLE = 384   // periods after reset before the first precharge
 ) (
   input  logic       clk,
   input  logic       rst_n,     // reset, synchronously released
@@ -32,10 +32,10 @@ module tdc_control #(
 
   typedef enum logic [2:0] {S_PRE, S_IDLE, S_ARB, S_FIRE, S_CONV} state_t;
 
-  // Power-up settling. The sources take several microseconds to charge the
-  // gates on vbn, and a calibration run before then stores a wrong K that
-  // passes every check of its own, so the first precharge waits NSETTLE
-  // periods after every reset, with ready low.
+  // Power-up settling. vbn settles within 1.5 us of the supplies, and a
+  // calibration run before then stores a wrong K that passes every check of
+  // its own, so the first precharge waits NSETTLE periods (1.54 us) after
+  // every reset, with ready low.
   localparam int unsigned SETTLE_BITS = $clog2(NSETTLE + 1);
   logic [SETTLE_BITS-1:0] settle;
   logic                   settled;

@@ -153,12 +153,13 @@ def test_script_prints_each_margin(tmp_path):
         assert value == pytest.approx(exact_margin(*loop)[0], abs=0.2)
 
 
-def test_missing_file_fails(tmp_path):
-    write_bench(tmp_path)
-    (tmp_path / "vbuf_front.dat").unlink()
-    result = run_script(tmp_path, "vbuf")
+@pytest.mark.parametrize("bench, name", [("vbuf", "vbuf_front.dat"), ("bias", "bias_vcd.dat")])
+def test_missing_file_fails(tmp_path, bench, name):
+    (write_bench if bench == "vbuf" else write_bias_bench)(tmp_path)
+    (tmp_path / name).unlink()
+    result = run_script(tmp_path, bench)
     assert result.returncode != 0
-    assert "vbuf_front.dat" in result.stderr
+    assert name in result.stderr
     assert "pm_deg" not in result.stdout
 
 
@@ -211,3 +212,31 @@ def test_missing_log_fails(tmp_path):
     assert result.returncode != 0
     assert "run.log" in result.stderr
     assert "pm_deg" not in result.stdout
+
+
+# ---- bias bench: one figure for each buffer -----------------------------------------
+
+# unequal margins, so that a swapped file or figure name shows
+BIAS_LOOPS = {
+    "bias_vbn.dat": ("vbn_pm_deg", (1000.0, (1e4, 2e7))),
+    "bias_vcn.dat": ("vcn_pm_deg", (1000.0, (1e4, 5e6))),
+    "bias_vcd.dat": ("vcd_pm_deg", (300.0, (1e4, 3e7))),
+    "bias_vcp.dat": ("vcp_pm_deg", (2000.0, (1e4, 1e8))),
+}
+
+
+def write_bias_bench(folder):
+    freq = sweep()
+    for name, (_, loop) in BIAS_LOOPS.items():
+        write_loop(folder / name, freq, poles_loop(freq, *loop))
+    (folder / "run.log").write_text(CLEAN_LOG)
+
+
+def test_bias_prints_each_buffer_under_its_name(tmp_path):
+    write_bias_bench(tmp_path)
+    result = run_script(tmp_path, "bias")
+    assert result.returncode == 0, result.stderr
+    values = dict(line.split(" = ") for line in result.stdout.split("\n") if " = " in line)
+    assert sorted(values) == sorted(figure for figure, _ in BIAS_LOOPS.values())
+    for figure, loop in BIAS_LOOPS.values():
+        assert float(values[figure]) == pytest.approx(exact_margin(*loop)[0], abs=0.2)

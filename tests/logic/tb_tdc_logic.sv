@@ -139,7 +139,7 @@ module tb_tdc_logic;
     check(known(), "no X on any output after reset");
 
     // Power-up settling, then calibration after reset, ideal comparator: K = 0.
-    repeat (2000) @(posedge clk);
+    repeat (370) @(posedge clk);
     check(ready === 1'b0 && pre_en === 1'b1 && st_en === 0,
           "ready held low while the sources settle after reset");
     wait_ready(500);

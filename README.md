@@ -3,7 +3,7 @@ Heasly is a triple-slope time-stretching time-to-digital converter for IHP SG13G
 ```
   iref 10 uA
       |
- +----------+ vbn vcn vbp vcp  +--------------------------- tdc_core ----------------------------+
+ +----------+ vbn vcn vcd vcp  +--------------------------- tdc_core ----------------------------+
  | tdc_bias |----------------->| tdc_sources --idn,iup,ist--> tdc_switches ==cf,cst==> tdc_caps  |
  +----------+                  |   (down, up: twin cascode gates; stretch: at its cascode drain) |
  +----------+ vchg             |                                  |                             |
@@ -25,7 +25,7 @@ The blocks are listed below. Each analog block is one hand-written SPICE subcirc
 
 | Block        | Function |
 |--------------|----------|
-| tdc_bias     | 10 uA reference into an NMOS diode, low-voltage cascode biases for NMOS and PMOS |
+| tdc_bias     | 10 uA reference into an NMOS diode, low-voltage cascode bias generators, and single-stage buffers that drive vbn, vcn, vcd (the down twins' gate drivers) and vcp |
 | tdc_sources  | mirror devices of I_up (PMOS mirror fed by 8 NMOS units), I_dn (8 units) and I_st (1 unit), 2.34 uA a unit |
 | tdc_switches | twin steering cascodes for the down and up sources with their gate drivers, a fixed stretch cascode steered at its drain by two transmission gates, precharge switches, cst copies of the cf devices |
 | tdc_caps     | cap_cmim units of 250 fF, Cf 2 and Cst 8, in a ring of dummies |
@@ -52,23 +52,39 @@ The commands are listed below.
 
 ## 3 Results
 
-The figures below come from one `signoff run signoff/tdc.toml` (run folder build/signoff/tdc) and one `signoff sim signoff/tdc_core.toml stretch --samples 0` (build/signoff/cst2), both on the sources of the commit that lists the drawn core in signoff/tdc.toml, run by hand before that commit. signoff/tdc.toml now simulates the core's capacitance-only extraction in every bench that holds the core (main, stretch, vbuf; each run's netlist carries the 276 extracted devices of the core), while tdc_bias and tdc_vbuf, which are not drawn, and the benches that hold only parts of the core (updown, noise) stay schematic; signoff's table therefore reads "on the schematic" for every row. The `.ci/run` of the commit reruns every row of both configurations and prints them with the pending list.
+The figures below come from `signoff sim` runs of single benches, made by hand on the sources of the commit that adds the bias line buffers, before that commit, with the drawn core extracted (capacitance only) in every bench that holds it: main (runs main2_tt, main2_ss_cold, main2_ff_hot), stretch (st6), history (hist), settle (settle_split), bias and noise (noise2). tdc_bias and tdc_vbuf are not drawn, so signoff's table reads "on the schematic" for every row. The `.ci/run` of the commit reruns every row of both configurations and prints them with the pending list.
 
-| Row | Limit | tt | ss_cold | ff_hot | Netlist |
-|-----|-------|----|---------|--------|---------|
-| conversion error (LSB), main | ±1 typical, ±2 | -1 to 0 | -1 to 0 | -2 to -1 | extracted core |
-| offset (LSB), main | reported | 0 | 0 | 0 | extracted core |
-| discard, main | 1 | 1 | 1 | 1 | extracted core |
-| ready time (ns), main, worst | ≤ 440 | 364.5 | 267.5 | 372.4 | extracted core |
-| analog power (mW), main | ≤ 0.5 at tt | 0.186 | | | extracted core |
-| stretch factor, stretch, signoff/tdc.toml | 31.68 to 32.32 | 32.09 | 31.91 | 32.12 | extracted core |
-| stretch factor, stretch, signoff/tdc_core.toml | 31.68 to 32.32 | 32.08 | 31.92 | 32.12 | extracted core |
-| stretch factor under mismatch (stretch row) | 31.68 to 32.32, 3 sigma of 20 | 31.77 to 32.37 (mean 32.067, sigma 0.100) | | | extracted core |
-| precharge buffer phase margin (deg), vbuf, least of four states | ≥ 55 | 70.4 | 75.0 | 65.4 | extracted core |
-| up/down mismatch (%), 3 sigma of 30 (stretch row) | ±1 | -0.76 to 0.28 | | | schematic |
-| precision (LSB, estimate from .noise), noise (stretch row) | ≤ 0.2 | 0.074 | 0.062 | 0.100 | schematic |
+| Row | Limit | tt | ss_cold | ff_hot |
+|-----|-------|----|---------|--------|
+| conversion error (LSB), main | ±1 typical, ±2 | -1 to 0 | -1 to 1 | -1 to 1 |
+| offset (LSB), main | reported | 0 | 0 | 0 |
+| discard, main | 1 | 1 | 1 | 1 |
+| ready time (ns), main, worst | ≤ 440 | 364.5 | 263.5 | 376.4 |
+| analog power (mW), main | ≤ 0.5 at tt | 0.328 | 0.266 | 0.385 |
+| stretch factor, stretch | 31.68 to 32.32 | 32.046 | 31.804 | 32.261 |
+| Tff shift (LSB), stretch | printed | -1.63 | -1.58 | -1.38 |
+| stretch factor change, 112 ns against long precharge, history | ±0.01 (own row) | 0.011 | 0.016 | 0.017 |
+| vbn settling after the supplies (us), settle | ≤ 1.5 (own row) | 0.96 | 0.73 | 1.22 |
+| reference settling (us), settle | ≤ 1.5 (own row) | 0.65 | 0.45 | 0.89 |
+| buffer phase margin (deg), bias, vbn / vcn / vcd / vcp | ≥ 55 (own rows) | 91.0 / 78.7 / 78.2 / 71.6 | 90.8 / 79.1 / 78.4 / 70.2 | 91.3 / 79.6 / 79.4 / 73.7 |
+| precision (LSB, estimate from .noise), noise (stretch row) | ≤ 0.2 | 0.088 | 0.079 | 0.108 |
+| noise on vbn (uV), noise | printed | 16.7 | 15.6 | 17.7 |
 
-Every main row is met on the extracted core (conversion_error_typical is judged at tt only, and -2 LSB at ff_hot is within conversion_error). The main bench takes about 50 minutes a corner on one thread, most of it the 2048-period settle wait after reset, so a whole CI run takes about an hour against the specification's aim of 30 minutes; looser integration tolerances were tried and dropped (doc/failures/main_bench_tolerance.md). The mismatch band misses its upper bound by 0.05; the row gates nothing. The stretch factor rises by about 0.075 between 84 and 228 ns of precharge before a conversion (doc/failures/stretch_precharge_history.md); the stretch bench precharges at least 128 ns. The drawn core passes DRC and LVS in its own configuration (signoff/tdc_core.toml), which also judges its stretch factor and catches the planted open Cst unit. The capacitor ledger is in doc/capacitor_ledger.rst, the crossed corners in doc/crossings.md, and the split of the main bench's errors, from an earlier core, in doc/error_split.rst. The model, the logic bench, the reset test, the OpenROAD flow, the datasheet and the two-channel version are not built yet. Every open item is listed in signoff/pending.
+Every binding row of the specification is met at the three locked corners. The history row of the design's own misses at every corner and stands in signoff/pending with three recorded attempts (doc/failures/stretch_precharge_history.md). The up/down mismatch under mismatch, the precharge buffer's phase margin and the stretch factor under mismatch were not rerun by hand; CI prints them. The crossed corners, rerun with the new bias, are in doc/crossings.md, where the stretch factor, the precharge history and the up/down mismatch miss at some crossings.
+
+The idle supply power of each block at tt, from the bias bench's operating point with the extracted core, is given in the table below. The main bench's 0.328 mW is the average over its seven conversions and includes the 12 uW of the reference current and the switching of the core's window drivers and comparator latch.
+
+| Block | Idle power at tt (uW) |
+|-------|-----------------------|
+| bias generators (with the tail bias branch) | 13.5 |
+| vbn buffer | 69.2 |
+| vcn buffer | 14.9 |
+| vcd buffer | 14.9 |
+| vcp buffer | 28.8 |
+| precharge buffer (tdc_vbuf) | 76.8 |
+| stretcher core (comparator and idle sources) | 64.8 |
+
+The four new buffers take 128 uW together at tt, within the plan's 150 uW. The logic waits 384 periods (1.54 us) after reset before it calibrates, 24 % more than the slowest vbn settling measured at the locked corners and crossings (1.24 us at ff_hot_low), and no less than the 1.5 us that the settle row allows. The main bench releases reset when the supplies reach their final values. It took 27, 32 and 34 CPU-minutes at tt, ss_cold and ff_hot with eight simulations on the machine, and the stretch bench 6 to 7, so the check misses its budget of 200 CPU-minutes (signoff/pending, ci_runtime). The drawn core passes DRC and LVS in its own configuration (signoff/tdc_core.toml), which also judges its stretch factor and catches the planted open Cst unit. The model, the logic bench, the reset test, the OpenROAD flow, the datasheet, the window-charge work and the two-channel version are not built yet. Every open item is listed in signoff/pending.
 
 ## 4 Files
 

@@ -19,45 +19,57 @@ The corners, cells and benches are in signoff/crossings/crossings.toml, a config
 
 Each bench below is the shortest one of its block. Rows that the specification makes stretch rows, and records without a limit, are printed and gate nothing.
 
-| Bench   | Block                              | Row                            | Limit            |
-|---------|------------------------------------|--------------------------------|------------------|
-| stretch | tdc_core with tdc_bias and tdc_vbuf | stretch factor                 | 31.68 to 32.32   |
-| stretch | tdc_core with tdc_bias and tdc_vbuf | Tff shift at equal residual    | printed          |
-| vbuf    | tdc_vbuf                           | precharge buffer phase margin  | at least 55 deg  |
-| noise   | tdc_comp                           | precision, estimate from .noise | printed, 0.2 LSB |
-| updown  | tdc_bias and tdc_sources           | up/down mismatch, no mismatch draw | printed, ±1 % |
-| comp    | tdc_comp                           | delay and offset at 0.456, 0.6 and 0.756 V | printed |
+| Bench   | Block                               | Row                                        | Limit            |
+|---------|-------------------------------------|--------------------------------------------|------------------|
+| settle  | tdc_bias with its loads             | vbn and reference settling after power-up  | at most 1.5 us   |
+| bias    | tdc_bias with its loads             | phase margin of each line buffer           | at least 55 deg  |
+| stretch | tdc_core with tdc_bias and tdc_vbuf | stretch factor                             | 31.68 to 32.32   |
+| stretch | tdc_core with tdc_bias and tdc_vbuf | Tff shift at equal residual                | printed          |
+| history | tdc_core with tdc_bias and tdc_vbuf | stretch factor change, 112 ns against long precharge | ±0.01  |
+| vbuf    | tdc_vbuf                            | precharge buffer phase margin              | at least 55 deg  |
+| noise   | tdc_comp                            | precision, estimate from .noise            | printed, 0.2 LSB |
+| updown  | tdc_bias and tdc_sources            | up/down mismatch, no mismatch draw         | printed, ±1 %    |
+| comp    | tdc_comp                            | delay and offset at 0.456, 0.6 and 0.756 V | printed          |
 
 The command is `make crossings`, which runs
 
-    signoff sim signoff/crossings/crossings.toml stretch vbuf noise updown comp --samples 0 -j 2 --out build/crossings
+    signoff sim signoff/crossings/crossings.toml settle bias stretch history \
+        vbuf noise updown comp --samples 0 -j 2 --out build/crossings
 
 and prints build/crossings/spec/table.md. It exits non-zero when a binding row is missed.
 
 ## 3 Results
 
-The table below holds the figures of one run of the command of `make crossings` on 23 December 2026 from 08:34 to 08:45 UTC, with `-j 5` in place of `-j 2`, on the sources of the commit that lists the drawn core in signoff/tdc.toml, before that commit. The crossings configuration lists the core with its layout, as signoff/tdc.toml does, so the stretch and vbuf benches simulate the extracted core (276 extracted devices in each run's netlist); the noise, updown and comp benches hold parts of the core and stay schematic. The phase margin is the least of the four that the vbuf bench prints at each corner. The run exited non-zero, because the stretch factor and the up/down mismatch missed.
+The table below holds the figures of one run of the command of `make crossings` on 23 December 2026 from 17:40 to 17:59 UTC, with `-j 6` in place of `-j 2`, on the sources of the commit that adds the bias line buffers and the vcd line, before that commit. The crossings configuration lists the core with its layout, as signoff/tdc.toml does, so the settle, bias, stretch, history and vbuf benches simulate the extracted core; the noise, updown and comp benches hold parts of the core and stay schematic. The phase margins of vbuf and of the bias are the least at each corner. The run exited non-zero, because the stretch factor, the precharge history and the up/down mismatch missed.
 
-| Figure                          | ss_hot | ff_cold | ff_hot_low | tt_bcs | ss_cold_bcs | ff_hot_wcs | Limit          | Result |
-|---------------------------------|--------|---------|------------|--------|-------------|------------|----------------|--------|
-| stretch factor                  | 31.618 | 32.083  | 31.975     | 32.085 | 31.596      | 31.601     | 31.68 to 32.32 | missed at 3 |
-| Tff shift (LSB)                 | -2.17  | -1.10   | -2.23      | -1.52  | -1.54       | -2.13      | printed        |        |
-| phase margin (deg)              | 76.9   | 63.2    | 66.6       | 65.6   | 67.5        | 72.4       | at least 55    | met    |
-| precision (LSB, estimate)       | 0.096  | 0.061   | 0.101      | 0.081  | 0.071       | 0.084      | 0.2, printed   | met    |
-| up/down mismatch (%)            | -0.51  | -0.14   | -0.36      | -0.37  | -1.32       | -0.11      | ±1, printed    | missed at 1 |
-| comparator delay, 0.456 V (ns)  | 0.95   | 0.73    | 0.61       | 0.66   | 0.74        | 1.05       | printed        |        |
-| comparator delay, 0.6 V (ns)    | 0.95   | 0.72    | 0.60       | 0.66   | 0.72        | 1.05       | printed        |        |
-| comparator delay, 0.756 V (ns)  | 0.93   | 0.72    | 0.62       | 0.66   | 0.72        | 1.03       | printed        |        |
-| comparator offset, 0.456 V (mV) | 0.001  | 0.002   | 0.003      | 0.001  | 0.000       | 0.004      | printed        |        |
-| comparator offset, 0.6 V (mV)   | 0.002  | 0.001   | 0.003      | 0.000  | 0.000       | 0.022      | printed        |        |
-| comparator offset, 0.756 V (mV) | 0.006  | 0.008   | 0.005      | 0.002  | 0.001       | 0.055      | printed        |        |
+| Figure | ss_hot | ff_cold | ff_hot_low | tt_bcs | ss_cold_bcs | ff_hot_wcs | Limit | Result |
+|---|---|---|---|---|---|---|---|---|
+| vbn settling (us) | 1.204 | 0.793 | 1.238 | 0.963 | 0.786 | 1.214 | at most 1.5 | met |
+| reference settling (us) | 0.853 | 0.518 | 0.883 | 0.647 | 0.431 | 0.887 | at most 1.5 | met |
+| vbn buffer phase margin (deg) | 91.09 | 90.94 | 91.35 | 91.01 | 91.14 | 91.31 | at least 55 | met |
+| vcn buffer phase margin (deg) | 82.76 | 76.72 | 79.84 | 78.74 | 78.77 | 79.61 | at least 55 | met |
+| vcd buffer phase margin (deg) | 82.15 | 76.5 | 79.48 | 78.47 | 78.3 | 79.19 | at least 55 | met |
+| vcp buffer phase margin (deg) | 76.25 | 68.5 | 75.07 | 71.63 | 70.26 | 72.26 | at least 55 | met |
+| stretch factor | 31.503 | 32.156 | 32.129 | 32.192 | 31.651 | 31.362 | 31.68 to 32.32 | missed at 3 |
+| Tff shift (LSB) | -2.217 | -1.1253 | -2.107 | -1.4583 | -1.5707 | -2.2651 | printed |  |
+| stretch factor change, history | 0.0066 | 0.0113 | 0.0137 | 0.0126 | 0.0087 | 0.0060 | ±0.01 | missed at 3 |
+| precharge buffer phase margin (deg) | 76.74 | 63.19 | 66.58 | 65.59 | 67.39 | 72.89 | at least 55 | met |
+| precision (LSB, estimate) | 0.104 | 0.077 | 0.109 | 0.091 | 0.082 | 0.099 | 0.2, printed | met |
+| noise on vbn (uV) | 18.0 | 15.3 | 17.7 | 16.8 | 18.3 | 17.7 | printed |  |
+| up/down mismatch (%) | -0.48 | -0.14 | -0.32 | -0.35 | -1.49 | -0.11 | ±1, printed | missed at 1 |
+| comparator delay, 0.6 V (ns) | 0.95 | 0.72 | 0.60 | 0.66 | 0.72 | 1.05 | printed |  |
+| comparator offset, 0.756 V (mV) | 0.007 | 0.008 | 0.005 | 0.002 | 0.002 | 0.056 | printed |  |
 
-The previous run (22 December, sources of 6775867, schematic core, stretch bench with a 250 ns window) gave a stretch factor of 31.678, 32.068, 31.719, 31.920, 31.046 and 31.426 at these corners, comparator delays of 2.4 to 4.3 ns (the comparator has changed since), and the same up/down mismatch.
+The idle supply power of the bias at these corners, from the bias bench, is 113 to 169 uW for the generators and the four buffers together, and the precharge buffer takes 64 to 92 uW.
+
+The previous run (23 December, 08:34 to 08:45 UTC, sources of the commit that lists the drawn core in signoff/tdc.toml, bias without buffers) gave a stretch factor of 31.618, 32.083, 31.975, 32.085, 31.596 and 31.601 at these corners, a precision of 0.061 to 0.101 LSB and an up/down mismatch of -0.11 to -1.32 %.
 
 ## 4 Misses
 
-The stretch factor misses at ss_hot (31.618), ss_cold_bcs (31.596) and ff_hot_wcs (31.601), each by about 0.07. At the last two the MOS corner is set against the opposite capacitor corner, so the MIM units move one way and the mirror-drain loss under the steering cascodes, which the stretch node's junction copies balance, moves the other (doc/capacitor_ledger.rst). ss_hot differs from the locked ss_cold corner (31.91) only in its temperature, 85 C against -20 C; its cause was not looked into. The balance was set at the three locked corners only. These cases are not mended and stand in the pending list.
+The stretch factor misses at ss_hot (31.503), ss_cold_bcs (31.651) and ff_hot_wcs (31.362). With the bias buffers and the vcd line the spread over the nine corners grew from 0.52 to 0.90 (31.36 to 32.26); ff_hot_wcs differs from the locked ff_hot (32.26) only in its resistor and capacitor corners, and ss_hot from ss_cold (31.80) only in temperature. The cause was not looked into, and the balance was set at the three locked corners only.
 
-The up/down mismatch without a mismatch draw is -1.32 % at ss_cold_bcs. There the low rhigh of the bcs corner shrinks the cascode-bias drops of tdc_bias, so the mirror devices under the cascodes are closest to triode. Lengthening those resistors by a quarter, for the res_bcs corner of ff_hot, brought the earlier -4.25 % here down to this figure, but a bias that does not rest on rhigh alone is needed to close it.
+The stretch factor's change with the precharge time misses at ff_cold (0.011), ff_hot_low (0.014) and tt_bcs (0.013), as it does at the locked corners (doc/failures/stretch_precharge_history.md).
 
-An earlier run, while the core was being redesigned (before the resistors were lengthened and the comparator's storage switches became transmission gates), missed the stretch factor at four crossings and the up/down mismatch at three.
+The up/down mismatch without a mismatch draw misses at ss_cold_bcs (-1.49 %), where the rhigh drops of the cascode biases are smallest.
+
+These cases are not mended and stand in the pending list.

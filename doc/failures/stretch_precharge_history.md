@@ -32,3 +32,33 @@ the shortest that the logic allows, and the dependence stands in
 signoff/pending (precharge_history). A lower-impedance cascode bias, or
 gate drivers that draw their charge from a line of their own, is the next
 thing to try.
+
+## Bias lines driven
+
+The bias lines are now driven by single-stage buffers, and a history bench
+compares the stretch factor of a conversion pair (residuals 0.5 and 7.5 ns)
+after exactly 112 ns of precharge with the same pair after the operating
+point and 400 ns of clock, which stands for a precharge of any length. The
+three attempts, each on the extracted core (history bench, signoff sim by
+hand):
+
+| Attempt | Bias | sf_change tt | ss_cold | ff_hot |
+|---------|------|--------------|---------|--------|
+| 1 | vcn, vcp and vbn buffers, vcn shared with the gate drivers | +0.0005 | -0.0060 | +0.0074 |
+| 2 | as 1, vcn and vcp buffers at twice the tail current | | | +0.0135 |
+| 3 | as 1, the down twins' gate drivers on a line of their own (vcd) | +0.0110 | +0.0160 | +0.0173 |
+
+Attempt 1 met the row, but its vcn recovered from the gate drivers' kicks
+during every stretch ramp and took the stretch factor below the
+specification at ss_cold (doc/failures/stretch_ramp_vcn_recovery.md), so
+attempt 3 is the design. In attempt 1 both short-precharge conversions
+decided about 70 ps early against their long-precharge twins, so the
+change nearly cancelled. In attempt 3 the 0.5 ns conversion that follows a
+7.5 ns one still decides 70 ps (0.02 LSB) early, while the 7.5 ns
+conversion that follows a 0.5 ns one moves by 10 ps, and the two-point
+factor moves by 0.011 to 0.017. The bias lines are no longer the cause,
+because vcn carries no window edge and vcd recovers with about 60 ns. The
+node that keeps the memory of a long ramp was not isolated; the
+comparator's offset storage, which a long ramp leaves released for longer,
+is the first suspect. The row stands in signoff/pending with its best
+figure.
