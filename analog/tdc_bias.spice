@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * tdc_bias.spice   reference mirror, cascode biases and their line drivers
 * ----------------------------------------------------------------------------
-* The bias is split into its generators and three line buffers so that the
+* The bias is split into its generators and its line buffers so that the
 * loop-gain bench can break each buffer's feedback joint, which tdc_bias
 * makes inside. Only tdc_bias is instantiated in the converter.
 

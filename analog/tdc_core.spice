@@ -2,8 +2,8 @@
 * tdc_core.spice   stretcher core, the drawn block
 * ----------------------------------------------------------------------------
 
-.subckt tdc_core vdda vssa vbn vcn vcd vbp vcp vchg up_en dn_en st_en pre_en az_en
-+ clk cmp
+.subckt tdc_core vdda vssa vbn vcn vcd vbp vcp vchg up_en dn_en st_en pre_en
++ az_en clk cmp
 
 xsrc    vdda vssa vbn vcn vbp vcp iup idn ist tdc_sources
 xsw     vdda vssa vcn vcd vcp iup idn ist vchg cf cst up_en dn_en st_en pre_en

@@ -6,10 +6,11 @@
 * they reach their final values, before the bias settles. The logic holds
 * ready low for 384 periods after reset, then calibrates, so the first
 * conversion comes 2.2 us after the release. Conversion k starts at phase
-* ph(k) after clock edge b(k) and lasts d(k), and its slot s(k) holds its
-* ready time at the slowest corner and about 40 ns more. The clock starts 25 periods
-* before the release: each clock edge costs the simulator about 60 steps,
-* and the logic needs only a few edges in reset.
+* ph(k) after clock edge b(k) and lasts d(k). Its slot s(k) ends 20 ns after
+* the code is read, which comes at least 16 ns after ready at the slowest
+* corner (ff_hot). The clock starts 25 periods before the release: each clock
+* edge costs the simulator about 60 steps, and the logic needs only a few
+* edges in reset.
 
 .param per  = 4n
 .param tr   = 100p

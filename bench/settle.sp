@@ -41,14 +41,13 @@ xcore   vdda vssa vbn vcn vcd vbp vcp vchg up_en dn_en st_en pre_en az_en clk cm
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(vbn) v(iref) v(vcn) v(vcp) v(vdda)
+save v(vbn) v(iref) v(vcn) v(vcp)
 tran 1n $&tend 0 5n
 linearize v(vbn) v(iref) v(vcn) v(vcp)
 
 * ---- last excursion beyond 0.1 mV -------------------------------------------------
-* Walks back from the end, so a node that has not settled by tend reads the
-* whole run and fails the row.
-compose names values 1 2 3 4
+* Walks back from the end. The reference is each node's value at the end of
+* the run, 7 us after the supplies settle.
 let last = vector(4)
 let k = 0
 while k lt 4
