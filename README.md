@@ -52,7 +52,7 @@ The commands are listed below.
 
 ## 3 Results
 
-The figures below come from `signoff sim` runs of single benches, made by hand on the sources of the commit that adds the bias line buffers, before that commit, with the drawn core extracted (capacitance only) in every bench that holds it: main (runs main2_tt, main2_ss_cold, main2_ff_hot), stretch (st6), history (hist), settle (settle_split), bias and noise (noise2). tdc_bias and tdc_vbuf are not drawn, so signoff's table reads "on the schematic" for every row. The `.ci/run` of the commit reruns every row of both configurations and prints them with the pending list.
+The figures below come from the `.ci/run` of commit e158373 on a clean clone with an empty HOME (values.csv of `signoff run signoff/tdc.toml`), with the drawn core extracted (capacitance only) in every bench that holds it. The by-hand `signoff sim` runs of single benches made before that commit (main2_tt, main2_ss_cold, main2_ff_hot, st6, hist, settle_split, noise2) gave the same figures. tdc_bias and tdc_vbuf are not drawn, so signoff's table reads "on the schematic" for every row.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |-----|-------|----|---------|--------|
@@ -68,9 +68,12 @@ The figures below come from `signoff sim` runs of single benches, made by hand o
 | reference settling (us), settle | ≤ 1.5 (own row) | 0.65 | 0.45 | 0.89 |
 | buffer phase margin (deg), bias, vbn / vcn / vcd / vcp | ≥ 55 (own rows) | 91.0 / 78.7 / 78.2 / 71.6 | 90.8 / 79.1 / 78.4 / 70.2 | 91.3 / 79.6 / 79.4 / 73.7 |
 | precision (LSB, estimate from .noise), noise (stretch row) | ≤ 0.2 | 0.088 | 0.079 | 0.108 |
+| precharge buffer phase margin (deg), vbuf, least of four states | ≥ 55 | 70.5 | 74.7 | 65.4 |
+| stretch factor under mismatch, 3 sigma of 20 (stretch row) | 31.68 to 32.32 | 31.675 to 32.369 | | |
+| up/down mismatch (%), 3 sigma of 30 (stretch row) | ±1 | -0.81 to 0.31 | | |
 | noise on vbn (uV), noise | printed | 16.7 | 15.6 | 17.7 |
 
-Every binding row of the specification is met at the three locked corners. The history row of the design's own misses at every corner and stands in signoff/pending with three recorded attempts (doc/failures/stretch_precharge_history.md). The up/down mismatch under mismatch, the precharge buffer's phase margin and the stretch factor under mismatch were not rerun by hand; CI prints them. The crossed corners, rerun with the new bias, are in doc/crossings.md, where the stretch factor, the precharge history and the up/down mismatch miss at some crossings.
+Every binding row of the specification is met at the three locked corners. The history row of the design's own misses at every corner and stands in signoff/pending with three recorded attempts (doc/failures/stretch_precharge_history.md). The stretch factor's 3-sigma band under mismatch misses at both ends, a stretch row that gates nothing. The crossed corners, rerun with the new bias, are in doc/crossings.md, where the stretch factor, the precharge history and the up/down mismatch miss at some crossings.
 
 The idle supply power of each block at tt, from the bias bench's operating point with the extracted core, is given in the table below. The main bench's 0.328 mW is the average over its seven conversions and includes the 12 uW of the reference current and the switching of the core's window drivers and comparator latch.
 
@@ -84,7 +87,9 @@ The idle supply power of each block at tt, from the bias bench's operating point
 | precharge buffer (tdc_vbuf) | 76.8 |
 | stretcher core (comparator and idle sources) | 64.8 |
 
-The four new buffers take 128 uW together at tt, within the plan's 150 uW. The logic waits 384 periods (1.54 us) after reset before it calibrates, 24 % more than the slowest vbn settling measured at the locked corners and crossings (1.24 us at ff_hot_low), and no less than the 1.5 us that the settle row allows. The main bench releases reset when the supplies reach their final values. It took 27, 32 and 34 CPU-minutes at tt, ss_cold and ff_hot with eight simulations on the machine, and the stretch bench 6 to 7, so the check misses its budget of 200 CPU-minutes (signoff/pending, ci_runtime). The drawn core passes DRC and LVS in its own configuration (signoff/tdc_core.toml), which also judges its stretch factor and catches the planted open Cst unit. The model, the logic bench, the reset test, the OpenROAD flow, the datasheet, the window-charge work and the two-channel version are not built yet. Every open item is listed in signoff/pending.
+The four new buffers take 128 uW together at tt, within the plan's 150 uW. The logic waits 384 periods (1.54 us) after reset before it calibrates, 24 % more than the slowest vbn settling measured at the locked corners and crossings (1.24 us at ff_hot_low), and no less than the 1.5 us that the settle row allows. The main bench releases reset when the supplies reach their final values. It took 27, 32 and 34 CPU-minutes at tt, ss_cold and ff_hot by hand with eight simulations on the machine, and the stretch bench 6 to 7.
+
+The `.ci/run` of commit e158373 on a clean clone with an empty HOME took 34 minutes 12 seconds of wall time on 8 cores and 256.5 CPU-minutes (user and system time of the run and all its simulations, from bash's `time`), with the two configurations side by side. It meets the plan's 40 minutes on 8 cores and misses its 200 CPU-minutes, so the check would not finish within two hours on 2 cores (signoff/pending, ci_runtime). The drawn core passes DRC and LVS in its own configuration (signoff/tdc_core.toml), which also judges its stretch factor and catches the planted open Cst unit. The model, the logic bench, the reset test, the OpenROAD flow, the datasheet, the window-charge work and the two-channel version are not built yet. Every open item is listed in signoff/pending.
 
 ## 4 Files
 
