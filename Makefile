@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG ?= signoff/tdc.toml
 CORNER ?= tt
 
-.PHONY: all cosim layout test check sim-main signoff crossings ledger clean
+.PHONY: all cosim layout extracted test check sim-main signoff crossings ledger clean
 
 all: cosim
 
@@ -18,20 +18,28 @@ cosim:
 layout:
 	klayout -zz -r layout/tdc_core.py
 
+# ---- extracted core with its parallel fingers merged ------------------------------
+# The benches simulate build/extracted/tdc_core_merged.spice, Magic's netlist
+# with 276 fingers as 97 devices, which halves their run time.
+extracted: layout
+	signoff extract -D merged= --out build/extracted/log signoff/tdc_core.toml tdc_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/tdc_core.spice \
+	    build/extracted/tdc_core_merged.spice
+
 # ---- unit tests --------------------------------------------------------------
 test: cosim
 	$(MAKE) -C rtl test
 	$(PYTHON) -m pytest -q tests
 
 # ---- one bench, one corner -----------------------------------------------------
-sim-main: cosim
+sim-main: cosim extracted
 	signoff sim $(CONFIG) main --corner $(CORNER)
 
-sim-%: cosim
+sim-%: cosim extracted
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 # ---- whole sign-off --------------------------------------------------------------
-signoff: cosim layout
+signoff: cosim extracted
 	signoff run $(CONFIG)
 
 # ---- everything CI runs -------------------------------------------------------------
@@ -40,7 +48,7 @@ signoff: cosim layout
 # by side, each into its own log, because the whole TDC's main bench holds
 # three cores for most of its run while the others fall idle. Each log is
 # printed whole once its own run has ended, in the loop's order.
-check: test layout
+check: test extracted
 	mkdir -p build/check; \
 	pids=""; \
 	for config in signoff/*.toml; do \
@@ -63,7 +71,7 @@ check: test layout
 # ---- records outside CI --------------------------------------------------------
 # Each block's shortest bench at the crossed corners. doc/crossings.md keeps
 # the table of the last run.
-crossings:
+crossings: cosim extracted
 	status=0; \
 	signoff sim signoff/crossings/crossings.toml settle bias stretch history \
 	    vbuf noise updown comp --samples 0 -j 2 --out build/crossings || status=$$?; \
@@ -72,7 +80,7 @@ crossings:
 
 # Capacitor ledger of cf and cst at the three corners of the limits file,
 # kept as a table in doc/capacitor_ledger.rst.
-ledger:
+ledger: extracted
 	signoff sim $(CONFIG) ledger --samples 0 --out build/ledger
 	cat build/ledger/spec/table.md
 

@@ -45,6 +45,7 @@ The commands are listed below.
 |---------|--------|
 | `make check` | the test command: logic library, logic and loop-gain tests, `signoff run` on every configuration (side by side, each into build/check), then the pending list |
 | `make test` | logic library for d_cosim, Icarus test of tdc_logic, pytest |
+| `make extracted` | the drawn core's GDS, Magic's netlist of it through `signoff extract`, and that netlist with its parallel fingers merged, which every bench simulates |
 | `make sim-main CORNER=tt` | one bench at one corner through `signoff sim` (any bench name after `sim-`) |
 | `make ledger` | capacitor ledger of cf and cst at the three corners, outside CI |
 | `make crossings` | each block's shortest bench at the crossed corners, outside CI |

@@ -58,7 +58,28 @@ change nearly cancelled. In attempt 3 the 0.5 ns conversion that follows a
 conversion that follows a 0.5 ns one moves by 10 ps, and the two-point
 factor moves by 0.011 to 0.017. The bias lines are no longer the cause,
 because vcn carries no window edge and vcd recovers with about 60 ns. The
-node that keeps the memory of a long ramp was not isolated; the
-comparator's offset storage, which a long ramp leaves released for longer,
-is the first suspect. The row stands in signoff/pending with its best
-figure.
+row stands in signoff/pending with its best figure.
+
+## Node that keeps the memory
+
+Node voltages saved through the history bench at tt (extracted core, run
+probe2 by hand) point to the stretch cascode's source ist. During
+the 7.5 ns conversion's 304 ns ramp, cst falls by 310 mV and ist follows it
+by 13.5 mV, 4 % as the cascode's gain allows. After the ramp ist recovers
+with a time constant of about 38 ns, which fits the 1/gm of the one-finger
+cascode against the junction copies that balance ist with idn and iup
+(about 1.5 pF in all, estimated from the device sizes). 112 ns later,
+when the 0.5 ns conversion's front window opens, ist is still 0.6 mV below
+its value after a long precharge. While ist recovers, the cascode carries
+the stretch source's current plus the charge that ist takes, drawn from cst
+once the ramp starts. Recovering by a third of 0.6 mV on about 1.5 pF moves
+0.3 fC, while 70 ps of the 2.34 uA stretch current is 0.16 fC, so this
+estimate has the size and sign of the early decision but was not checked
+by a run. The other nodes differ far less at the same instant (vbn 14 uV,
+vcn, vcd and vcp under 4 uV, vchg, cf and cst 77 uV in common, the
+comparator's reset level 0.23 mV in common to both sides).
+
+A cure has to make ist settle within 112 ns after a full ramp, for example
+a cascode of more gm on ist and on idn and iup alike, or a smaller balance
+load, and the capacitor ledger and the stretch factor must be taken again
+after it. Neither was tried here.
