@@ -329,7 +329,10 @@ their fixes and covering benches land with that work.
      - The main bench releases reset when the supplies reach their final
        values, waits 384 periods and gives each conversion a slot fitted to
        its ready time. The stretch bench keeps its five-point fit with 24 ns
-       of window margin and 112 ns of precharge.
+       of window margin and 112 ns of precharge. Every bench that holds the
+       drawn core simulates Magic's netlist with its parallel fingers merged
+       (276 devices as 97), which halves each run and moves the stretch
+       factor at the locked corners by 0.001 at most.
      - The clean-clone CI run's time, recorded in the README with the sum
        of its runs' CPU time.
 

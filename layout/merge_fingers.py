@@ -4,16 +4,14 @@
 # ----------------------------------------------------------------------------
 """Merge the parallel MOS fingers of Magic's flat netlist.
 
-Magic writes every finger of the drawn core as a device of its own, so the
-simulator evaluates the PSP model 276 times where the schematic has 99
-devices. Fingers with the same four nets (drain and source either way round),
-model, width and length become one device with m equal to their count and the
-mean junction areas. PSP's own finger count (ng) is not used, because it
-gives a multi-finger device about 13 % less gate capacitance than the same
-fingers drawn apart. The kit scales the threshold mismatch of a device with
-m as the mean of m fingers, and its 4 nm width and 2 nm length errors are
-drawn once for the group. Devices whose four terminals sit on one net carry
-no voltage and are dropped. Every other line is copied unchanged.
+Magic writes every finger of the drawn core as a device of its own, 276 in
+all. Fingers on the same four nets (drain and source either way round) with
+the same model, width and length become one device with m, and a finger
+given as=0 first takes the junctions that the kit's subcircuit would compute
+for it, so the merged netlist is the circuit that the kit reads from Magic's.
+PSP's own finger count (ng) is not used, because it gave two 2 um fingers
+13 % less gate capacitance than the same fingers as two devices. Devices
+with all four terminals on one net are dropped.
 
     merge_fingers.py IN OUT
 """

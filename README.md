@@ -45,7 +45,7 @@ The commands are listed below.
 |---------|--------|
 | `make check` | the test command: logic library, logic and loop-gain tests, `signoff run` on every configuration (side by side, each into build/check), then the pending list |
 | `make test` | logic library for d_cosim, Icarus test of tdc_logic, pytest |
-| `make extracted` | the drawn core's GDS, Magic's netlist of it through `signoff extract`, and that netlist with its parallel fingers merged, which every bench simulates |
+| `make extracted` | the drawn core's GDS, Magic's netlist of it through `signoff extract`, and that netlist with its parallel fingers merged, which the benches simulate |
 | `make sim-main CORNER=tt` | one bench at one corner through `signoff sim` (any bench name after `sim-`) |
 | `make ledger` | capacitor ledger of cf and cst at the three corners, outside CI |
 | `make crossings` | each block's shortest bench at the crossed corners, outside CI |
@@ -53,7 +53,9 @@ The commands are listed below.
 
 ## 3 Results
 
-The figures below come from the `.ci/run` of commit e158373 on a clean clone with an empty HOME (values.csv of `signoff run signoff/tdc.toml`), with the drawn core extracted (capacitance only) in every bench that holds it. The by-hand `signoff sim` runs of single benches made before that commit (main2_tt, main2_ss_cold, main2_ff_hot, st6, hist, settle_split, noise2) gave the same figures. tdc_bias and tdc_vbuf are not drawn, so signoff's table reads "on the schematic" for every row.
+The figures below come from the `.ci/run` of commit a5a44a0 on a clean clone with an empty HOME (values.csv of `signoff run signoff/tdc.toml`), with the drawn core extracted (capacitance only) in every bench that holds it. tdc_bias and tdc_vbuf are not drawn, so signoff's table reads "on the schematic" for every row.
+
+The benches simulate Magic's netlist of the core with its parallel fingers merged (layout/merge_fingers.py, run by `make extracted`). Magic writes each of the 276 fingers as a device of its own, and fingers on the same four nets with the same width and length become one device with m, 97 in all, while 22 dummies with every terminal on one net are dropped. A finger that Magic gives no source area (as=0) takes the junctions that the kit's MOS subcircuit would compute for it, so the merged netlist is the same circuit as Magic's netlist as the kit reads it (signoff/pending, pex_zero_source_area, records what that reading does to the junction copies on ist). The stretch factor reads 32.045, 31.805 and 32.262 on it against 32.046, 31.804 and 32.261 on Magic's netlist, and the main bench gives the same codes except one at ss_cold that moves from 140 to 141 within the same error range (by-hand runs st7 and m5 on the merged netlist, against the clean-clone run of e158373 for the stretch factor and the by-hand runs main_tt, main_ss_cold and main_ff_hot for the codes). Each run takes about half the time. PSP's own finger count is not used for the merge, because it gave two 2 um fingers 13 % less gate capacitance than the same fingers as two devices. Under mismatch, each merged device takes one threshold draw scaled by the kit to the mean of its fingers, and one width and length error for the group.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |-----|-------|----|---------|--------|
@@ -62,19 +64,19 @@ The figures below come from the `.ci/run` of commit e158373 on a clean clone wit
 | discard, main | 1 | 1 | 1 | 1 |
 | ready time (ns), main, worst | ≤ 440 | 364.5 | 263.5 | 376.4 |
 | analog power (mW), main | ≤ 0.5 at tt | 0.328 | 0.266 | 0.385 |
-| stretch factor, stretch | 31.68 to 32.32 | 32.046 | 31.804 | 32.261 |
-| Tff shift (LSB), stretch | printed | -1.63 | -1.58 | -1.38 |
+| stretch factor, stretch | 31.68 to 32.32 | 32.045 | 31.805 | 32.262 |
+| Tff shift (LSB), stretch | printed | -1.63 | -1.58 | -1.39 |
 | stretch factor change, 112 ns against long precharge, history | ±0.01 (own row) | 0.011 | 0.016 | 0.017 |
 | vbn settling after the supplies (us), settle | ≤ 1.5 (own row) | 0.96 | 0.73 | 1.22 |
 | reference settling (us), settle | ≤ 1.5 (own row) | 0.65 | 0.45 | 0.89 |
 | buffer phase margin (deg), bias, vbn / vcn / vcd / vcp | ≥ 55 (own rows) | 91.0 / 78.7 / 78.2 / 71.6 | 90.8 / 79.1 / 78.4 / 70.2 | 91.3 / 79.6 / 79.4 / 73.7 |
 | precision (LSB, estimate from .noise), noise (stretch row) | ≤ 0.2 | 0.088 | 0.079 | 0.108 |
 | precharge buffer phase margin (deg), vbuf, least of four states | ≥ 55 | 70.5 | 74.7 | 65.4 |
-| stretch factor under mismatch, 3 sigma of 20 (stretch row) | 31.68 to 32.32 | 31.675 to 32.369 | | |
+| stretch factor under mismatch, 3 sigma of 20 (stretch row) | 31.68 to 32.32 | 31.677 to 32.420 | | |
 | up/down mismatch (%), 3 sigma of 30 (stretch row) | ±1 | -0.81 to 0.31 | | |
 | noise on vbn (uV), noise | printed | 16.7 | 15.6 | 17.7 |
 
-Every binding row of the specification is met at the three locked corners. The history row of the design's own misses at every corner and stands in signoff/pending with three recorded attempts (doc/failures/stretch_precharge_history.md). The stretch factor's 3-sigma band under mismatch misses at both ends, a stretch row that gates nothing. The crossed corners, rerun with the new bias, are in doc/crossings.md, where the stretch factor, the precharge history and the up/down mismatch miss at some crossings.
+Every binding row of the specification is met at the three locked corners. The history row of the design's own misses at every corner and stands in signoff/pending with three recorded attempts (doc/failures/stretch_precharge_history.md). The stretch factor's 3-sigma band under mismatch misses at both ends, a stretch row that gates nothing. It read 31.675 to 32.369 on Magic's netlist in the run of e158373; the merged devices draw their mismatch differently, and the 20 samples give a mean of 32.049 against 32.022 and a sigma of 0.124 against 0.116. The crossed corners, rerun on the merged netlist, are in doc/crossings.md, where the stretch factor, the precharge history and the up/down mismatch miss at some crossings.
 
 The idle supply power of each block at tt, from the bias bench's operating point with the extracted core, is given in the table below. The main bench's 0.328 mW is the average over its seven conversions and includes the 12 uW of the reference current and the switching of the core's window drivers and comparator latch.
 
@@ -88,9 +90,9 @@ The idle supply power of each block at tt, from the bias bench's operating point
 | precharge buffer (tdc_vbuf) | 76.8 |
 | stretcher core (comparator and idle sources) | 64.8 |
 
-The four new buffers take 128 uW together at tt, within the plan's 150 uW. The logic waits 384 periods (1.54 us) after reset before it calibrates, 24 % more than the slowest vbn settling measured at the locked corners and crossings (1.24 us at ff_hot_low), and no less than the 1.5 us that the settle row allows. The main bench releases reset when the supplies reach their final values. It took 27, 32 and 34 CPU-minutes at tt, ss_cold and ff_hot by hand with eight simulations on the machine, and the stretch bench 6 to 7.
+The four new buffers take 128 uW together at tt, within the plan's 150 uW. The logic waits 384 periods (1.54 us) after reset before it calibrates, 24 % more than the slowest vbn settling measured at the locked corners and crossings (1.24 us at ff_hot_low), and no less than the 1.5 us that the settle row allows. The main bench releases reset when the supplies reach their final values. On the merged netlist it took 14.0, 14.7 and 15.3 CPU-minutes at tt, ss_cold and ff_hot by hand with six other simulations on the machine (runs m5), and the stretch bench 3.1 to 3.5 (runs st7).
 
-The `.ci/run` of commit e158373 on a clean clone with an empty HOME took 34 minutes 12 seconds of wall time on 8 cores and 256.5 CPU-minutes (user and system time of the run and all its simulations, from bash's `time`), with the two configurations side by side. It meets the plan's 40 minutes on 8 cores and misses its 200 CPU-minutes, so the check would not finish within two hours on 2 cores (signoff/pending, ci_runtime). The drawn core passes DRC and LVS in its own configuration (signoff/tdc_core.toml), which also judges its stretch factor and catches the planted open Cst unit. The model, the logic bench, the reset test, the OpenROAD flow, the datasheet, the window-charge work and the two-channel version are not built yet. Every open item is listed in signoff/pending.
+The `.ci/run` of commit a5a44a0 on a clean clone with an empty HOME took 19 minutes 22 seconds of wall time on 8 cores and 140.8 CPU-minutes (user and system time of the run and all its simulations, from bash's `time`), with the two configurations side by side. It meets the plan's 40 minutes on 8 cores and 200 CPU-minutes. The drawn core passes DRC and LVS in its own configuration (signoff/tdc_core.toml), which also judges its stretch factor and catches the planted open Cst unit. The model, the logic bench, the reset test, the OpenROAD flow, the datasheet, the window-charge work and the two-channel version are not built yet. Every open item is listed in signoff/pending.
 
 ## 4 Files
 
@@ -98,8 +100,8 @@ The `.ci/run` of commit e158373 on a clean clone with an empty HOME took 34 minu
 |--------|----------|
 | analog | one SPICE subcircuit per block |
 | rtl | logic and the Makefile of its d_cosim library |
-| layout | klayout.db script that draws tdc_core |
+| layout | klayout.db script that draws tdc_core, and the merge of its extracted fingers |
 | bench | ngspice benches, the loop-gain post-processing and the error split |
 | signoff | sign-off configurations, locked limits, pending list, crossings configuration |
-| tests | logic testbench, tests of the loop-gain and error-split scripts, planted faults |
+| tests | logic testbench, tests of the loop-gain, error-split and finger-merge scripts with their cases, planted faults |
 | doc | review table, capacitor ledger, error split, crossings, notes on design failures, layout picture |

@@ -40,7 +40,7 @@ and prints build/crossings/spec/table.md. It exits non-zero when a binding row i
 
 ## 3 Results
 
-The table below holds the figures of one run of the command of `make crossings` on 23 December 2026 from 17:40 to 17:59 UTC, with `-j 6` in place of `-j 2`, on the sources of the commit that adds the bias line buffers and the vcd line, before that commit. The crossings configuration lists the core with its layout, as signoff/tdc.toml does, so the settle, bias, stretch, history and vbuf benches simulate the extracted core; the noise, updown and comp benches hold parts of the core and stay schematic. The phase margins of vbuf and of the bias are the least at each corner. The run exited non-zero, because the stretch factor, the precharge history and the up/down mismatch missed.
+The table below holds the figures of one run of the command of `make crossings` on 23 December 2026 from 22:53 to 23:01 UTC, with `-j 6` in place of `-j 2`, on the sources of commit a5a44a0. The crossings configuration lists the core as signoff/tdc.toml does, so the settle, bias, stretch, history and vbuf benches simulate the extracted core with its parallel fingers merged; the noise, updown and comp benches hold parts of the core and stay schematic. The phase margins of vbuf and of the bias are the least at each corner. The run exited non-zero, because the stretch factor, the precharge history and the up/down mismatch missed.
 
 | Figure | ss_hot | ff_cold | ff_hot_low | tt_bcs | ss_cold_bcs | ff_hot_wcs | Limit | Result |
 |---|---|---|---|---|---|---|---|---|
@@ -50,9 +50,9 @@ The table below holds the figures of one run of the command of `make crossings` 
 | vcn buffer phase margin (deg) | 82.76 | 76.72 | 79.84 | 78.74 | 78.77 | 79.61 | at least 55 | met |
 | vcd buffer phase margin (deg) | 82.15 | 76.5 | 79.48 | 78.47 | 78.3 | 79.19 | at least 55 | met |
 | vcp buffer phase margin (deg) | 76.25 | 68.5 | 75.07 | 71.63 | 70.26 | 72.26 | at least 55 | met |
-| stretch factor | 31.503 | 32.156 | 32.129 | 32.192 | 31.651 | 31.362 | 31.68 to 32.32 | missed at 3 |
-| Tff shift (LSB) | -2.217 | -1.1253 | -2.107 | -1.4583 | -1.5707 | -2.2651 | printed |  |
-| stretch factor change, history | 0.0066 | 0.0113 | 0.0137 | 0.0126 | 0.0087 | 0.0060 | ±0.01 | missed at 3 |
+| stretch factor | 31.503 | 32.156 | 32.125 | 32.190 | 31.652 | 31.363 | 31.68 to 32.32 | missed at 3 |
+| Tff shift (LSB) | -2.219 | -1.133 | -2.113 | -1.463 | -1.571 | -2.268 | printed |  |
+| stretch factor change, history | 0.0066 | 0.0111 | 0.0185 | 0.0117 | 0.0042 | 0.0059 | ±0.01 | missed at 3 |
 | precharge buffer phase margin (deg) | 76.74 | 63.19 | 66.58 | 65.59 | 67.39 | 72.89 | at least 55 | met |
 | precision (LSB, estimate) | 0.104 | 0.077 | 0.109 | 0.091 | 0.082 | 0.099 | 0.2, printed | met |
 | noise on vbn (uV) | 18.0 | 15.3 | 17.7 | 16.8 | 18.3 | 17.7 | printed |  |
@@ -62,13 +62,15 @@ The table below holds the figures of one run of the command of `make crossings` 
 
 The idle supply power of the bias at these corners, from the bias bench, is 113 to 169 uW for the generators and the four buffers together, and the precharge buffer takes 64 to 92 uW.
 
-The previous run (23 December, 08:34 to 08:45 UTC, sources of the commit that lists the drawn core in signoff/tdc.toml, bias without buffers) gave a stretch factor of 31.618, 32.083, 31.975, 32.085, 31.596 and 31.601 at these corners, a precision of 0.061 to 0.101 LSB and an up/down mismatch of -0.11 to -1.32 %.
+The previous run (23 December, 17:40 to 17:59 UTC, Magic's netlist of the same core, before the merge) gave the same figures within 0.004 for the stretch factor and 0.008 LSB for the Tff shift, and the same settling, phase margins, precision and mismatch. The precharge history moved from 0.0137 to 0.0185 at ff_hot_low and from 0.0087 to 0.0042 at ss_cold_bcs, and by 0.001 or less elsewhere. The history figure is the difference of two factors, each from two decision times, so a few ps of numerical difference in those times moves it by that much. At tt the two netlists gave the same history figure within 0.00001, and at ss_cold and ff_hot within the 0.001 to which the earlier figures were recorded.
+
+The run before that (23 December, 08:34 to 08:45 UTC, bias without buffers) gave a stretch factor of 31.618, 32.083, 31.975, 32.085, 31.596 and 31.601 at these corners, a precision of 0.061 to 0.101 LSB and an up/down mismatch of -0.11 to -1.32 %.
 
 ## 4 Misses
 
-The stretch factor misses at ss_hot (31.503), ss_cold_bcs (31.651) and ff_hot_wcs (31.362). With the bias buffers and the vcd line the spread over the nine corners grew from 0.52 to 0.90 (31.36 to 32.26); ff_hot_wcs differs from the locked ff_hot (32.26) only in its resistor and capacitor corners, and ss_hot from ss_cold (31.80) only in temperature. The cause was not looked into, and the balance was set at the three locked corners only.
+The stretch factor misses at ss_hot (31.503), ss_cold_bcs (31.652) and ff_hot_wcs (31.363). With the bias buffers and the vcd line the spread over the nine corners grew from 0.52 to 0.90 (31.36 to 32.26); ff_hot_wcs differs from the locked ff_hot (32.26) only in its resistor and capacitor corners, and ss_hot from ss_cold (31.80) only in temperature. The cause was not looked into, and the balance was set at the three locked corners only.
 
-The stretch factor's change with the precharge time misses at ff_cold (0.011), ff_hot_low (0.014) and tt_bcs (0.013), as it does at the locked corners (doc/failures/stretch_precharge_history.md).
+The stretch factor's change with the precharge time misses at ff_cold (0.011), ff_hot_low (0.019) and tt_bcs (0.012), as it does at the locked corners (doc/failures/stretch_precharge_history.md).
 
 The up/down mismatch without a mismatch draw misses at ss_cold_bcs (-1.49 %), where the rhigh drops of the cascode biases are smallest.
 
