@@ -92,7 +92,7 @@ The idle supply power of each block at tt, from the bias bench's operating point
 
 The four new buffers take 128 uW together at tt, within the plan's 150 uW. The logic waits 384 periods (1.54 us) after reset before it calibrates, 24 % more than the slowest vbn settling measured at the locked corners and crossings (1.24 us at ff_hot_low), and no less than the 1.5 us that the settle row allows. The main bench releases reset when the supplies reach their final values. On the merged netlist it took 14.0, 14.7 and 15.3 CPU-minutes at tt, ss_cold and ff_hot by hand with six other simulations on the machine (runs m5), and the stretch bench 3.1 to 3.5 (runs st7).
 
-The `.ci/run` of commit a5a44a0 on a clean clone with an empty HOME took 19 minutes 22 seconds of wall time on 8 cores and 140.8 CPU-minutes (user and system time of the run and all its simulations, from bash's `time`), with the two configurations side by side. It meets the plan's 40 minutes on 8 cores and 200 CPU-minutes. The drawn core passes DRC and LVS in its own configuration (signoff/tdc_core.toml), which also judges its stretch factor and catches the planted open Cst unit. The model, the logic bench, the reset test, the OpenROAD flow, the datasheet, the window-charge work and the two-channel version are not built yet. Every open item is listed in signoff/pending.
+The `.ci/run` of commit a5a44a0 on a clean clone with an empty HOME took 19 minutes 22 seconds of wall time on 8 cores and 140.8 CPU-minutes (user and system time of the run and all its simulations, from bash's `time`), with the two configurations side by side. It meets the plan's 40 minutes on 8 cores and 200 CPU-minutes. A second clean-clone run, of commit 7066481, which changed only documents and the merge script's header, gave the same values.csv in 18 minutes 46 seconds and 137.0 CPU-minutes. The drawn core passes DRC and LVS in its own configuration (signoff/tdc_core.toml), which also judges its stretch factor and catches the planted open Cst unit. The model, the logic bench, the reset test, the OpenROAD flow, the datasheet, the window-charge work and the two-channel version are not built yet. Every open item is listed in signoff/pending.
 
 ## 4 Files
 
