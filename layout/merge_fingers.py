@@ -61,14 +61,14 @@ def junctions(params):
 
 def merge(lines):
     groups = {}
-    order = []
     out = []
-    dropped = 0
+    fingers = dropped = 0
     for line in lines:
         device = parse_device(line)
         if device is None:
             out.append(line)
             continue
+        fingers += 1
         name, (drain, gate, source, bulk), model, params = device
         if "ng" in params or "m" in params:
             raise ValueError(f"{name}: an extracted finger with ng or m")
@@ -82,7 +82,6 @@ def merge(lines):
         if key not in groups:
             groups[key] = {"name": name, "drain": drain, "source": source,
                            "count": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
-            order.append(key)
             out.append(key)
         group = groups[key]
         group["count"] += 1
@@ -97,7 +96,7 @@ def merge(lines):
         if isinstance(entry, str):
             text.append(entry)
             continue
-        ends, gate, bulk, model, rest = entry
+        _, gate, bulk, model, rest = entry
         group = groups[entry]
         drain, source = group["drain"], group["source"]
         params = dict(rest)
@@ -111,7 +110,7 @@ def merge(lines):
         if count > 1:
             fields.append(f"m={count}")
         text.append(" ".join(fields) + "\n")
-    return text, len(order), dropped
+    return text, fingers, len(groups), dropped
 
 
 def main(argv):
@@ -119,8 +118,7 @@ def main(argv):
         sys.exit("usage: merge_fingers.py IN OUT")
     with open(argv[1]) as handle:
         lines = handle.readlines()
-    before = sum(parse_device(line) is not None for line in lines)
-    text, after, dropped = merge(lines)
+    text, before, after, dropped = merge(lines)
     with open(argv[2], "w") as handle:
         handle.write("* parallel fingers merged by layout/merge_fingers.py\n")
         handle.writelines(text)

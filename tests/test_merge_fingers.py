@@ -17,7 +17,7 @@ spec.loader.exec_module(merge_fingers)
 
 
 def merged():
-    text, devices, dropped = merge_fingers.merge(CASE.read_text().splitlines(True))
+    text, _, devices, dropped = merge_fingers.merge(CASE.read_text().splitlines(True))
     lines = {line.split()[0]: line.split() for line in text if line.startswith("X")}
     return text, lines, devices, dropped
 
