@@ -74,7 +74,7 @@ check: test extracted
 crossings: cosim extracted
 	status=0; \
 	signoff sim signoff/crossings/crossings.toml settle bias stretch history \
-	    vbuf noise updown comp --samples 0 -j 2 --out build/crossings || status=$$?; \
+	    window vbuf noise updown comp --samples 0 -j 2 --out build/crossings || status=$$?; \
 	cat build/crossings/spec/table.md; \
 	exit $$status
 

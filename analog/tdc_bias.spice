@@ -59,7 +59,11 @@ xmcn    ncn ncn vssa vssa sg13_lv_nmos w=2u l=0.25u
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---- PMOS cascode bias -------------------------------------------------------
-* the same for the PMOS cascodes, 0.19 to 0.26 V across the mirror
+* The same for the PMOS cascodes. The diode is at the density of the up
+* cascodes (W 20u in tdc_switches), and 120 um of rhigh puts 0.17 to 0.23 V
+* across the mirror, leaving the up cascode 0.12 to 0.2 V at cf = vchg. 100
+* um left the mirror 0.16 V at ff_hot, in its knee, where iup's edges moved
+* the current (window bench, schematic).
 xmfcp1  nfcp iref vssa vssa sg13_lv_nmos w=5u l=10u
 + as=1.7p ad=1.7p ps=10.7u pd=10.7u
 xmfcp2  nfcp iref vssa vssa sg13_lv_nmos w=5u l=10u
@@ -70,9 +74,9 @@ xmfcp4  nfcp iref vssa vssa sg13_lv_nmos w=5u l=10u
 + as=1.7p ad=1.7p ps=10.7u pd=10.7u
 xmfcpc  gcp gcn nfcp vssa sg13_lv_nmos w=4u l=0.5u
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xrcp    ncp gcp vssa rhigh w=2u l=150u
-xmcp    ncp ncp vdda vdda sg13_lv_pmos w=2u l=0.25u
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrcp    ncp gcp vssa rhigh w=2u l=120u
+xmcp    ncp ncp vdda vdda sg13_lv_pmos w=8u l=0.25u
++ as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * ---- estimated wire loads ---------------------------------------------------
 xwiref  iref vssa cparasitic c=10f

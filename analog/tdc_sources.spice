@@ -5,7 +5,7 @@
 * idn, ist and iup are the drains under the steering cascodes in
 * tdc_switches, which hold them still whichever way the current goes.
 
-.subckt tdc_sources vdda vssa vbn vcn vbp vcp iup idn ist
+.subckt tdc_sources vdda vssa vbn vcn vbp vcp iup idn ist npd
 
 * ---- down source, 8 units ------------------------------------------------
 xmdn1   idn  vbn vssa vssa sg13_lv_nmos w=20u l=30u as=6.8p ad=6.8p ps=40.68u pd=40.68u
@@ -80,7 +80,7 @@ xmfdc   pgate vcn nfd vssa sg13_lv_nmos w=5u l=0.25u ng=8 as=1.1375p ad=0.95p ps
 xmpd    npd  pgate vdda vdda sg13_lv_pmos w=110u l=5u as=37.4p ad=37.4p ps=220.68u pd=220.68u
 xmpo    iup  pgate vdda vdda sg13_lv_pmos w=110u l=5u as=37.4p ad=37.4p ps=220.68u pd=220.68u
 * input-side copy of the up steering cascode
-xmpdc   pgate vcp npd  vdda sg13_lv_pmos w=5u l=0.25u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmpdc   pgate vcp npd  vdda sg13_lv_pmos w=20u l=0.25u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * ---- mirror end dummies ----------------------------------------------------
 xmpx1   vdda vdda vdda vdda sg13_lv_pmos w=110u l=5u as=37.4p ad=37.4p ps=220.68u pd=220.68u

@@ -10,16 +10,27 @@
 * device on cf has four copies on cst in the same state.
 
 .subckt tdc_switches vdda vssa vcn vcd vcp iup idn ist vchg cf cst up_en dn_en
-+ st_en pre_en
++ st_en pre_en npd
 
 * ---- logic-level drivers ------------------------------------------------------
-* Window drivers are fourfold, because a back window can be a few hundred
-* picoseconds long and a single-size pair lost it whole at ss_cold on the
-* extracted core. Down and up stay alike so that their delays cancel.
-xdvdn1  dnb   dn_en vdda vssa sg13g2_inv_4
-xdvdn2  dnt   dnb   vdda vssa sg13g2_inv_4
-xdvup1  upb   up_en vdda vssa sg13g2_inv_4
-xdvup2  upt   upb   vdda vssa sg13g2_inv_4
+* The logic pads every window to at least half a period, so no runt reaches
+* these cells. Each window enable and a copy delayed by one buffer (dnd, upd)
+* make the twins make-before-break on both edges with a fixed skew: the
+* cascode that turns on follows the enable at once, the one that turns off
+* waits for both. The twin that carries the current is then never cut off,
+* and the iup and idn nodes never float, on the opening edge and on the
+* closing edge alike.
+xdvdnd  dnd   dn_en vdda vssa sg13g2_buf_1
+* dnb low: cf twin on, while dn_en or dnd is high
+xdvdn1  dnb   dn_en dnd vdda vssa sg13g2_nor2_1
+* dnt high: vchg twin off, only while dn_en and dnd are both high
+xdvdn2  dnt   dn_en dnd vdda vssa sg13g2_and2_1
+xdvupd  upd   up_en vdda vssa sg13g2_buf_1
+* upt high: cf twin on, while up_en or upd is high
+xdvupn  upn   up_en upd vdda vssa sg13g2_nor2_1
+xdvup1  upt   upn   vdda vssa sg13g2_inv_1
+* upb low: vchg twin off, only while up_en and upd are both high
+xdvup2  upb   up_en upd vdda vssa sg13g2_nand2_1
 xdvst1  stb   st_en vdda vssa sg13g2_inv_1
 xdvst2  stt   stb   vdda vssa sg13g2_inv_1
 * precharge gates carry 31 um of PMOS
@@ -27,19 +38,21 @@ xdvpr1  preb  pre_en vdda vssa sg13g2_inv_4
 
 * ---- cascode gate drivers, NMOS cascodes --------------------------------------
 * Each gate goes up to vcd, the drivers' own copy of vcn, through a strong
-* PMOS, its well on vcd to keep the threshold low, and down to vssa through a
-* weak NMOS. The twin that turns on is then always ahead of the one that turns
-* off, so the mirror drain never loses its path.
+* PMOS, its well on vcd to keep the threshold low, and down to vssa through
+* an NMOS of L 0.13u that ends the swing within about 0.3 ns, well inside
+* the skew logic's order. A weak NMOS of L 0.5u had the outgoing twin
+* conducting for over a nanosecond, a tail as long as the shortest window.
 xmgdcp  gdc   dnb  vcd  vcd  sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmgdcn  gdc   dnb  vssa vssa sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmgdcn  gdc   dnb  vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmgdvp  gdv   dnt  vcd  vcd  sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmgdvn  gdv   dnt  vssa vssa sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmgdvn  gdv   dnt  vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---- cascode gate drivers, PMOS cascodes ----------------------------------------
-* The same for the up pair: strong NMOS down to vcp, weak PMOS up to vdda.
-xmgucp  guc   upt  vdda vdda sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The same for the up pair: strong NMOS down to vcp, and a PMOS of W 1u L
+* 0.13u up to vdda, sized for the 4-finger twins' gates as the NMOS above.
+xmgucp  guc   upt  vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmgucn  guc   upt  vcp  vssa sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmguvp  guv   upb  vdda vdda sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmguvp  guv   upb  vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmguvn  guv   upb  vcp  vssa sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * ---- bias decoupling ------------------------------------------------------------
@@ -76,8 +89,13 @@ xmstvn  vchg  stb  nsd  vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68
 xmstvp  vchg  stt  nsd  vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---- up steering cascodes --------------------------------------------------------
-xmsuc   cf    guc  iup  vdda sg13_lv_pmos w=5u l=0.25u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xmsuv   vchg  guv  iup  vdda sg13_lv_pmos w=5u l=0.25u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* Four fingers of W 5u: near cf = vchg the up cascode has only 0.1 to 0.2 V
+* across it, and one finger sat in the knee there, so iup followed cf by up
+* to 0.3 V/V and the charge that iup's 0.2 pF trades at each edge bent the
+* back window's charge with cf. W 20u halves the saturation voltage; with the
+* vcp bias moved to match (tdc_bias), iup follows cf by 0.02 to 0.05 V/V.
+xmsuc   cf    guc  iup  vdda sg13_lv_pmos w=20u l=0.25u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xmsuv   vchg  guv  iup  vdda sg13_lv_pmos w=20u l=0.25u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * ---- precharge ---------------------------------------------------------------------
 * PMOS only: vchg sits 0.3 vdda below the rail, too little gate drive for NMOS.
@@ -89,8 +107,11 @@ xmpcs3  cst   preb vchg vdda sg13_lv_pmos w=3.1u l=0.13u as=1.05p ad=1.05p ps=6.
 xmpcs4  cst   preb vchg vdda sg13_lv_pmos w=3.1u l=0.13u as=1.05p ad=1.05p ps=6.88u pd=6.88u
 
 * ---- cst copies of the cf cascodes --------------------------------------------------
-* Off, drains on cst and sources on the mirror drains, as the cf cascodes
-* sit between windows, so that their leakage at ff_hot is as small. They add
+* Off, drains on cst. The NMOS copies have their sources on idn, as the cf
+* cascodes sit between windows, so that their leakage at ff_hot is as small.
+* The PMOS copies have theirs on npd, the mirror's input drain, which sits
+* at iup's level without carrying iup's edges: on iup their junctions would
+* add a third to the charge that iup trades at each window edge. They add
 * the junction and overlap of three down
 * cascodes and of a fourth less the held-off stretch copy xmssd (six of its
 * eight fingers, whose drain matches the remaining seven's), and of four up
@@ -100,9 +121,9 @@ xmbn1   cst   vssa idn  vssa sg13_lv_nmos w=5u l=0.25u ng=8 as=1.1375p ad=0.95p 
 xmbn2   cst   vssa idn  vssa sg13_lv_nmos w=5u l=0.25u ng=8 as=1.1375p ad=0.95p ps=9.89u pd=8.04u
 xmbn3   cst   vssa idn  vssa sg13_lv_nmos w=5u l=0.25u ng=8 as=1.1375p ad=0.95p ps=9.89u pd=8.04u
 xmbn4   cst   vssa idn  vssa sg13_lv_nmos w=3.75u l=0.25u ng=6 as=0.9125p ad=0.7125p ps=7.39u pd=6.03u
-xmbp1   cst   vdda iup  vdda sg13_lv_pmos w=5u l=0.25u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xmbp2   cst   vdda iup  vdda sg13_lv_pmos w=5u l=0.25u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xmbp3   cst   vdda iup  vdda sg13_lv_pmos w=5u l=0.25u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xmbp4   cst   vdda iup  vdda sg13_lv_pmos w=5u l=0.25u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmbp1   cst   vdda npd  vdda sg13_lv_pmos w=20u l=0.25u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xmbp2   cst   vdda npd  vdda sg13_lv_pmos w=20u l=0.25u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xmbp3   cst   vdda npd  vdda sg13_lv_pmos w=20u l=0.25u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xmbp4   cst   vdda npd  vdda sg13_lv_pmos w=20u l=0.25u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 .ends tdc_switches

@@ -14,11 +14,15 @@
 
 .param per  = 4n
 .param tr   = 50p
+.param pad  = 2n
 
 * ---- windows: Tff and Tfb of each conversion ---------------------------------
-* Run 2 gives conversion 1 the windows of conversion 2. Every Tff is a whole
-* number of periods, so a front window opening exactly 112 ns after the
-* precharge starts keeps its edge e(k) on the clock's grid.
+* Run 2 gives conversion 1 the windows of conversion 2. As in the logic, each
+* window is its fine time padded by pad, half a period, and closes on a
+* falling edge e(k) or e(k) + 8 ns, where the ramp starts. Every Tff is a
+* whole number of periods and precharge starts half a period after a falling
+* edge, so a front window opening exactly 112 ns after the precharge starts
+* keeps its edge e(k) on the clock's grid.
 .param tff1 = 8.0n   tfb1 = 0.5n
 .param tff2 = 4.0n   tfb2 = 3.5n
 .param tff3 = 8.0n   tfb3 = 0.5n
@@ -32,13 +36,13 @@
 .param w3 = {32*(tff3-tfb3) + marg}
 
 * ---- clock edges e(k) ------------------------------------------------------------
-* Precharge runs from one period after a stretch window closes to the opening
-* of the next front window.
+* Precharge runs from one and a half periods after a stretch window closes to
+* the opening of the next front window.
 .param idle  = 400n
 .param hold  = 112n
-.param e1    = {idle + tff1}
-.param e2    = {e1 + 3*per + w1 + hold + tff2}
-.param e3    = {e2 + 3*per + w2 + hold + tff3}
+.param e1    = {idle + per/2 + tff1 + pad}
+.param e2    = {e1 + 3*per + per/2 + w1 + hold + tff2 + pad}
+.param e3    = {e2 + 3*per + per/2 + w2 + hold + tff3 + pad}
 .param tend1 = {e1 + 2*per + w1 + 2*per}
 .param tend  = {e3 + 2*per + w3 + 2*per}
 
@@ -55,21 +59,21 @@ xbclk   clk clkp vdda vssa sg13g2_buf_4
 * ---- window sources through kit drivers ------------------------------------------
 .param v1 = {vdd}
 vdn     dns 0 pwl(0 0
-+ {e1-tff1} 0 {e1-tff1+tr} {v1} {e1} {v1} {e1+tr} 0
-+ {e2-tff2} 0 {e2-tff2+tr} {v1} {e2} {v1} {e2+tr} 0
-+ {e3-tff3} 0 {e3-tff3+tr} {v1} {e3} {v1} {e3+tr} 0)
++ {e1-tff1-pad} 0 {e1-tff1-pad+tr} {v1} {e1} {v1} {e1+tr} 0
++ {e2-tff2-pad} 0 {e2-tff2-pad+tr} {v1} {e2} {v1} {e2+tr} 0
++ {e3-tff3-pad} 0 {e3-tff3-pad+tr} {v1} {e3} {v1} {e3+tr} 0)
 vup     ups 0 pwl(0 0
-+ {e1+2*per-tfb1} 0 {e1+2*per-tfb1+tr} {v1} {e1+2*per} {v1} {e1+2*per+tr} 0
-+ {e2+2*per-tfb2} 0 {e2+2*per-tfb2+tr} {v1} {e2+2*per} {v1} {e2+2*per+tr} 0
-+ {e3+2*per-tfb3} 0 {e3+2*per-tfb3+tr} {v1} {e3+2*per} {v1} {e3+2*per+tr} 0)
++ {e1+2*per-tfb1-pad} 0 {e1+2*per-tfb1-pad+tr} {v1} {e1+2*per} {v1} {e1+2*per+tr} 0
++ {e2+2*per-tfb2-pad} 0 {e2+2*per-tfb2-pad+tr} {v1} {e2+2*per} {v1} {e2+2*per+tr} 0
++ {e3+2*per-tfb3-pad} 0 {e3+2*per-tfb3-pad+tr} {v1} {e3+2*per} {v1} {e3+2*per+tr} 0)
 vst     sts 0 pwl(0 0
 + {e1+2*per} 0 {e1+2*per+tr} {v1} {e1+2*per+w1} {v1} {e1+2*per+w1+tr} 0
 + {e2+2*per} 0 {e2+2*per+tr} {v1} {e2+2*per+w2} {v1} {e2+2*per+w2+tr} 0
 + {e3+2*per} 0 {e3+2*per+tr} {v1} {e3+2*per+w3} {v1} {e3+2*per+w3+tr} 0)
 vpre    pres 0 pwl(0 {v1}
-+ {e1-tff1} {v1} {e1-tff1+tr} 0 {e1+2*per+w1+per} 0 {e1+2*per+w1+per+tr} {v1}
-+ {e2-tff2} {v1} {e2-tff2+tr} 0 {e2+2*per+w2+per} 0 {e2+2*per+w2+per+tr} {v1}
-+ {e3-tff3} {v1} {e3-tff3+tr} 0 {e3+2*per+w3+per} 0 {e3+2*per+w3+per+tr} {v1})
++ {e1-tff1-pad} {v1} {e1-tff1-pad+tr} 0 {e1+2*per+w1+3*per/2} 0 {e1+2*per+w1+3*per/2+tr} {v1}
++ {e2-tff2-pad} {v1} {e2-tff2-pad+tr} 0 {e2+2*per+w2+3*per/2} 0 {e2+2*per+w2+3*per/2+tr} {v1}
++ {e3-tff3-pad} {v1} {e3-tff3-pad+tr} 0 {e3+2*per+w3+3*per/2} 0 {e3+2*per+w3+3*per/2+tr} {v1})
 xbdn    dn_en dns  vdda vssa sg13g2_buf_4
 xbup    up_en ups  vdda vssa sg13g2_buf_4
 xbst    st_en sts  vdda vssa sg13g2_buf_1

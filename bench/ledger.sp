@@ -36,9 +36,9 @@ vcf     cf    0 pwl(0 {vch} {t0} {vch} {t0+tleg} {vch-swing} {t0+2*tleg} {vch})
 vcst    cst   0 pwl(0 {vch} {t0} {vch} {t0+tleg} {vch-swing} {t0+2*tleg} {vch})
 
 * ---- real blocks on cf and cst ---------------------------------------------------------
-xsrc    vdda vssa vbn vcn vbp vcp iup idn ist tdc_sources
+xsrc    vdda vssa vbn vcn vbp vcp iup idn ist npd tdc_sources
 xsw     vdda vssa vcn vcd vcp iup idn ist vchg cf cst up_en dn_en st_en pre_en
-+ tdc_switches
++ npd tdc_switches
 .include analog/tdc_switches.spice
 .include analog/tdc_sources.spice
 .include analog/tdc_caps.spice
@@ -54,12 +54,12 @@ vcfd    cfd   0 pwl(0 {vch} {t0} {vch} {t0+tleg} {vch-swing} {t0+2*tleg} {vch})
 vcfu    cfu   0 pwl(0 {vch} {t0} {vch} {t0+tleg} {vch-swing} {t0+2*tleg} {vch})
 vcsh    csth  0 {vch}
 vwon    won   0 {vdd}
-xsrcd   vdda vssa vbn vcn vbp vcp iupd idnd istd tdc_sources
+xsrcd   vdda vssa vbn vcn vbp vcp iupd idnd istd npdd tdc_sources
 xswd    vdda vssa vcn vcd vcp iupd idnd istd vchg cfd csth vssa won vssa vssa
-+ tdc_switches
-xsrcu   vdda vssa vbn vcn vbp vcp iupu idnu istu tdc_sources
++ npdd tdc_switches
+xsrcu   vdda vssa vbn vcn vbp vcp iupu idnu istu npdu tdc_sources
 xswu    vdda vssa vcn vcd vcp iupu idnu istu vchg cfu csth won vssa vssa vssa
-+ tdc_switches
++ npdu tdc_switches
 
 * ---- element copies on nodes of their own ---------------------------------------------
 * Sizes as in the blocks. The comparator copy is driven on both inputs, so it

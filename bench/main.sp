@@ -21,8 +21,8 @@
 .param s3   = 480n
 .param s4   = 400n
 .param s5   = 320n
-.param s6   = 260n
-.param s7   = 480n
+.param s6   = 320n
+.param s7   = 560n
 .param b1   = {trst + 2.2u}
 .param b2   = {b1 + s1}
 .param b3   = {b2 + s2}
@@ -33,17 +33,22 @@
 .param tend = {b7 + s7}
 
 * ---- intervals ----------------------------------------------------------------
-* one period plus one LSB (offset), a residual of 4.5 ns with the stop 0.75 ns
-* after the front window, 63.625 ns with a residual of 7.625 ns, 2.5 ns inside
-* a period, 3.875 ns across an edge, 17.5 ns with a residual of 1.5 ns, and
-* 249.875 ns with a residual of 1.875 ns
+* The clock rises on every multiple of the period, each b(k) among them. The
+* logic closes each window on the falling edge after the rising edge that
+* ends its fine time, half a period of padding. The intervals: one period
+* plus one LSB (offset); 8.5 ns, whose stop falls inside the front window's
+* padding, 0.75 ns after the rising edge that ends its fine time; 63.625 ns
+* with a residual of 7.625 ns; 2.5 ns inside a period; 3.875 ns across an
+* edge; 7.75 ns, whose stop comes 0.75 ns after the front window closes; and
+* 252.125 ns, whose stop comes 0.1 ns before a rising edge, so that its back
+* fine time is 0.1 ns.
 .param ph1 = 1.0n     d1 = 4.125n
 .param ph2 = 0.25n    d2 = 8.5n
 .param ph3 = 0.125n   d3 = 63.625n
 .param ph4 = 0.5n     d4 = 2.5n
 .param ph5 = 2.0n     d5 = 3.875n
-.param ph6 = 3.0n     d6 = 17.5n
-.param ph7 = 3.75n    d7 = 249.875n
+.param ph6 = 3.0n     d6 = 7.75n
+.param ph7 = 3.775n   d7 = 252.125n
 
 * ---- supplies and reference ----------------------------------------------------
 vdda    vdda 0 pwl(0 0 1u {vdd})
@@ -178,8 +183,8 @@ meas tran pavg avg pa from=$&b1 to=$&tend
 let offset = (code1 - 33)*valid1 + 9999*(1 - valid1)
 let err2 = (code2 - 68 - offset)*valid2 + 9999*(1 - valid2)
 let err3 = (code3 - 509 - offset)*valid3 + 9999*(1 - valid3)
-let err6 = (code6 - 140 - offset)*valid6 + 9999*(1 - valid6)
-let err7 = (code7 - 1999 - offset)*valid7 + 9999*(1 - valid7)
+let err6 = (code6 - 62 - offset)*valid6 + 9999*(1 - valid6)
+let err7 = (code7 - 2017 - offset)*valid7 + 9999*(1 - valid7)
 let dok4 = discard4*(1 - valid4)
 let dok5 = discard5*(1 - valid5)
 let rd1 = (r1 - p1)*1e9

@@ -30,9 +30,9 @@ xbpre   pre_en pres vdda vssa sg13g2_buf_1
 * ---- core, comparator after release with its latch in reset -------------------------
 vaz     az_en 0 0
 vclk    clk 0 {vdd}
-xsrc    vdda vssa vbn vcn vbp vcp iup idn ist tdc_sources
+xsrc    vdda vssa vbn vcn vbp vcp iup idn ist npd tdc_sources
 xsw     vdda vssa vcn vcd vcp iup idn ist vchg cf cst up_en dn_en st_en pre_en
-+ tdc_switches
++ npd tdc_switches
 xcap    cf cst vssa tdc_caps
 xcmp    vdda vssa vbn vcn cst cf clk az_en cmp tdc_comp
 .include analog/tdc_switches.spice

@@ -2,8 +2,11 @@
 * ----------------------------------------------------------------------------
 * stretch.sp   stretch factor from the preamplifier's decision times
 * ----------------------------------------------------------------------------
-* Six conversions. Conversion k opens the front window Tff before clock edge
-* e(k), and closes the back window Tfb at e(k) + 8 ns, where the ramp starts.
+* Six conversions. Conversion k has the front fine time Tff before clock edge
+* e(k) and the back fine time Tfb before e(k) + 8 ns, where the ramp starts.
+* As in the logic, each window is padded by pad, half a period, so the front
+* window opens Tff + pad before e(k) and closes on it, and the back window
+* opens Tfb + pad before e(k) + 8 ns and closes there.
 * The stretch factor is the slope of a least-squares line through the first
 * five, whose residuals are 0.5, 2.5, 5, 7.5 and 3.5 ns. Conversions 5 and 6
 * reach 3.5 ns with Tff near 4 and near 8 ns. The decision times bend off a
@@ -12,6 +15,7 @@
 
 .param per  = 4n
 .param tr   = 50p
+.param pad  = 2n
 
 * ---- windows: Tff and Tfb of each conversion ---------------------------------
 .param tff1 = 4.5n   tfb1 = 4.0n
@@ -43,15 +47,15 @@
 * The front window of the first conversion ends on edge e1 = 40 ns. Precharge
 * and offset storage restart one period after a window closes and run at
 * least pch = 112 ns, the 28 periods that the logic gives at least, until
-* the next front window opens, Tff before its edge. Each edge is the first
+* the next front window opens, Tff + pad before its edge. Each edge is the first
 * on the clock's grid that allows this.
 .param pch = 112n
 .param e1 = 40n
-.param e2 = {e1 + per*ceil((3*per + w1 + pch + tff2)/per)}
-.param e3 = {e2 + per*ceil((3*per + w2 + pch + tff3)/per)}
-.param e4 = {e3 + per*ceil((3*per + w3 + pch + tff4)/per)}
-.param e5 = {e4 + per*ceil((3*per + w4 + pch + tff5)/per)}
-.param e6 = {e5 + per*ceil((3*per + w5 + pch + tff6)/per)}
+.param e2 = {e1 + per*ceil((3*per + w1 + pch + tff2 + pad)/per)}
+.param e3 = {e2 + per*ceil((3*per + w2 + pch + tff3 + pad)/per)}
+.param e4 = {e3 + per*ceil((3*per + w3 + pch + tff4 + pad)/per)}
+.param e5 = {e4 + per*ceil((3*per + w4 + pch + tff5 + pad)/per)}
+.param e6 = {e5 + per*ceil((3*per + w5 + pch + tff6 + pad)/per)}
 .param tend = {e6 + 2*per + w6 + 2*per}
 
 * ---- supplies and reference ----------------------------------------------------
@@ -70,19 +74,19 @@ xbclk   clk clkp vdda vssa sg13g2_buf_4
 * ---- window sources through kit drivers ------------------------------------------
 .param v1 = {vdd}
 vdn     dns 0 pwl(0 0
-+ {e1-tff1} 0 {e1-tff1+tr} {v1} {e1} {v1} {e1+tr} 0
-+ {e2-tff2} 0 {e2-tff2+tr} {v1} {e2} {v1} {e2+tr} 0
-+ {e3-tff3} 0 {e3-tff3+tr} {v1} {e3} {v1} {e3+tr} 0
-+ {e4-tff4} 0 {e4-tff4+tr} {v1} {e4} {v1} {e4+tr} 0
-+ {e5-tff5} 0 {e5-tff5+tr} {v1} {e5} {v1} {e5+tr} 0
-+ {e6-tff6} 0 {e6-tff6+tr} {v1} {e6} {v1} {e6+tr} 0)
++ {e1-tff1-pad} 0 {e1-tff1-pad+tr} {v1} {e1} {v1} {e1+tr} 0
++ {e2-tff2-pad} 0 {e2-tff2-pad+tr} {v1} {e2} {v1} {e2+tr} 0
++ {e3-tff3-pad} 0 {e3-tff3-pad+tr} {v1} {e3} {v1} {e3+tr} 0
++ {e4-tff4-pad} 0 {e4-tff4-pad+tr} {v1} {e4} {v1} {e4+tr} 0
++ {e5-tff5-pad} 0 {e5-tff5-pad+tr} {v1} {e5} {v1} {e5+tr} 0
++ {e6-tff6-pad} 0 {e6-tff6-pad+tr} {v1} {e6} {v1} {e6+tr} 0)
 vup     ups 0 pwl(0 0
-+ {e1+2*per-tfb1} 0 {e1+2*per-tfb1+tr} {v1} {e1+2*per} {v1} {e1+2*per+tr} 0
-+ {e2+2*per-tfb2} 0 {e2+2*per-tfb2+tr} {v1} {e2+2*per} {v1} {e2+2*per+tr} 0
-+ {e3+2*per-tfb3} 0 {e3+2*per-tfb3+tr} {v1} {e3+2*per} {v1} {e3+2*per+tr} 0
-+ {e4+2*per-tfb4} 0 {e4+2*per-tfb4+tr} {v1} {e4+2*per} {v1} {e4+2*per+tr} 0
-+ {e5+2*per-tfb5} 0 {e5+2*per-tfb5+tr} {v1} {e5+2*per} {v1} {e5+2*per+tr} 0
-+ {e6+2*per-tfb6} 0 {e6+2*per-tfb6+tr} {v1} {e6+2*per} {v1} {e6+2*per+tr} 0)
++ {e1+2*per-tfb1-pad} 0 {e1+2*per-tfb1-pad+tr} {v1} {e1+2*per} {v1} {e1+2*per+tr} 0
++ {e2+2*per-tfb2-pad} 0 {e2+2*per-tfb2-pad+tr} {v1} {e2+2*per} {v1} {e2+2*per+tr} 0
++ {e3+2*per-tfb3-pad} 0 {e3+2*per-tfb3-pad+tr} {v1} {e3+2*per} {v1} {e3+2*per+tr} 0
++ {e4+2*per-tfb4-pad} 0 {e4+2*per-tfb4-pad+tr} {v1} {e4+2*per} {v1} {e4+2*per+tr} 0
++ {e5+2*per-tfb5-pad} 0 {e5+2*per-tfb5-pad+tr} {v1} {e5+2*per} {v1} {e5+2*per+tr} 0
++ {e6+2*per-tfb6-pad} 0 {e6+2*per-tfb6-pad+tr} {v1} {e6+2*per} {v1} {e6+2*per+tr} 0)
 vst     sts 0 pwl(0 0
 + {e1+2*per} 0 {e1+2*per+tr} {v1} {e1+2*per+w1} {v1} {e1+2*per+w1+tr} 0
 + {e2+2*per} 0 {e2+2*per+tr} {v1} {e2+2*per+w2} {v1} {e2+2*per+w2+tr} 0
@@ -92,12 +96,12 @@ vst     sts 0 pwl(0 0
 + {e6+2*per} 0 {e6+2*per+tr} {v1} {e6+2*per+w6} {v1} {e6+2*per+w6+tr} 0)
 * precharge and offset storage open at the start edge and close after the ramp
 vpre    pres 0 pwl(0 {v1}
-+ {e1-tff1} {v1} {e1-tff1+tr} 0 {e1+2*per+w1+per} 0 {e1+2*per+w1+per+tr} {v1}
-+ {e2-tff2} {v1} {e2-tff2+tr} 0 {e2+2*per+w2+per} 0 {e2+2*per+w2+per+tr} {v1}
-+ {e3-tff3} {v1} {e3-tff3+tr} 0 {e3+2*per+w3+per} 0 {e3+2*per+w3+per+tr} {v1}
-+ {e4-tff4} {v1} {e4-tff4+tr} 0 {e4+2*per+w4+per} 0 {e4+2*per+w4+per+tr} {v1}
-+ {e5-tff5} {v1} {e5-tff5+tr} 0 {e5+2*per+w5+per} 0 {e5+2*per+w5+per+tr} {v1}
-+ {e6-tff6} {v1} {e6-tff6+tr} 0 {e6+2*per+w6+per} 0 {e6+2*per+w6+per+tr} {v1})
++ {e1-tff1-pad} {v1} {e1-tff1-pad+tr} 0 {e1+2*per+w1+per} 0 {e1+2*per+w1+per+tr} {v1}
++ {e2-tff2-pad} {v1} {e2-tff2-pad+tr} 0 {e2+2*per+w2+per} 0 {e2+2*per+w2+per+tr} {v1}
++ {e3-tff3-pad} {v1} {e3-tff3-pad+tr} 0 {e3+2*per+w3+per} 0 {e3+2*per+w3+per+tr} {v1}
++ {e4-tff4-pad} {v1} {e4-tff4-pad+tr} 0 {e4+2*per+w4+per} 0 {e4+2*per+w4+per+tr} {v1}
++ {e5-tff5-pad} {v1} {e5-tff5-pad+tr} 0 {e5+2*per+w5+per} 0 {e5+2*per+w5+per+tr} {v1}
++ {e6-tff6-pad} {v1} {e6-tff6-pad+tr} 0 {e6+2*per+w6+per} 0 {e6+2*per+w6+per+tr} {v1})
 xbdn    dn_en dns  vdda vssa sg13g2_buf_4
 xbup    up_en ups  vdda vssa sg13g2_buf_4
 xbst    st_en sts  vdda vssa sg13g2_buf_1

@@ -16,9 +16,9 @@ iref    vdda iref 10u
 
 * ---- blocks -------------------------------------------------------------------
 xbias   vdda vssa iref vbn vcn vcd vbp vcp tdc_bias
-xsrc    vdda vssa vbn vcn vbp vcp iup idn ist tdc_sources
+xsrc    vdda vssa vbn vcn vbp vcp iup idn ist npd tdc_sources
 xsw     vdda vssa vcn vcd vcp iup idn ist vchg cf cst up_en dn_en st_en pre_en
-+ tdc_switches
++ npd tdc_switches
 .include analog/tdc_switches.spice
 .include analog/tdc_sources.spice
 

@@ -275,12 +275,15 @@ their fixes and covering benches land with that work.
        loses about 8 LSB. A stretch window started on the unpadded edge makes
        residuals below the padding over 32 late by up to 0.24 LSB.
      - serious
-     - Padding, if used, is done in the logic by closing each window on the
-       falling clock edge after its rising edge, with the stretch window
-       started after the same edge. Not built yet (signoff/pending,
-       window_charge).
-     - Window work: the main bench's conversion with a stop 0.1 ns before a
-       clock edge, and the window bench from a back fine time of 0.
+     - Padding is done in the logic: tdc_win closes each window on the
+       falling clock edge after the rising edge that ends its fine time, and
+       the stretch window opens on that same edge (the Icarus unit test
+       checks both). Back fine times of 0 to 1 ns now read within 0.1 to
+       0.2 LSB of the plane through all cases of the window bench at the
+       locked corners (runs w3 by hand on the extracted core).
+     - CI: the main bench's conversion with a stop 0.1 ns before a clock
+       edge, and the window bench (window_charge row) from a back fine time
+       of 0; `make crossings` runs the window bench at the crossings.
    * - 21
      - Padding does not remove the aftermath of the front window. Mirrored
        100 ps edges with both twins partly off for about 80 ps collect about
@@ -288,12 +291,19 @@ their fixes and covering benches land with that work.
        0.125 ns window gets a tenth and a 4 ns window all of it, 0.56 LSB
        apart against 0.25 LSB.
      - serious
-     - The twins stay make-before-break on both edges with a fixed skew, so
-       the aftermath is the same for every window. Not built yet
-       (signoff/pending, window_charge).
-     - Window work: the window bench's sweep of the gap after the front
-       window, and the main bench's stops 0.75 ns after the front window and
-       inside the padding.
+     - The twins are make-before-break on both edges with a fixed skew:
+       each enable and a copy one buffer later drive them, the incoming
+       cascode following the enable and the outgoing one waiting for both,
+       and the gate drivers end their swing within about 0.3 ns. The up
+       cascode, which sat in its knee near cf = vchg, has 4 fingers and a
+       matched bias (doc/failures, window_charge_up_cascode). A back window
+       opening 0.25 to 1.5 ns after the front one now reads within 0.05 to
+       0.21 LSB of the plane. Windows that overlap still read up to 1.15 LSB
+       short, half of it from idn's wiring (doc/failures,
+       window_charge_overlap; signoff/pending, tdc:spec:window_charge).
+     - CI: the window bench's sweep of the gap after the front window and
+       its two overlapping cases, and the main bench's stops 0.75 ns after
+       the front window and inside the padding.
    * - 22
      - A vbn buffer near 70 uA, and vcn and vcp fed at 3 kOhm in their rhigh
        form at about 114 uA each, add about 0.36 mW to 0.186 mW, 0.54 mW
@@ -315,11 +325,14 @@ their fixes and covering benches land with that work.
        band at a centre 0.03 off is 0.33 wide against 0.32.
      - costs margin
      - The spread's cause is found and narrowed first, and the centre is set
-       on the mean of the nine corners. Not built yet (signoff/pending,
-       crossing_stretch_factor, stretch_factor_spread). The bias of case 22
-       moved the factor to 32.05, 31.80 and 32.26 at the locked corners.
+       on the mean of the nine corners. The bias of case 22 moved the factor
+       to 32.05, 31.80 and 32.26 at the locked corners. Most of the spread
+       was the up cascode in its knee: iup followed cf by a corner-dependent
+       0.05 to 0.3 V/V, and iup's charge went into the stretch. With the up
+       path of case 21 the factor reads 31.94, 31.89 and 32.02 at the locked
+       corners (runs st8 by hand), a spread of 0.13 against 0.46.
      - CI: the stretch bench at the locked corners. Record: `make
-       crossings`.
+       crossings` (doc/crossings.md).
    * - 24
      - The time budgets did not agree: a 512-period wait leaves the main
        bench near 27.5 minutes a corner, 341 periods would calibrate before

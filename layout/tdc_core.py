@@ -26,21 +26,21 @@ SIZE = {
     'feed_cas':  ('nmos', 5,     0.25, 8),
     'mirror':    ('pmos', 55,    5,    5),   # half of 110 um, two a side
     'mirror_x':  ('pmos', 110,   5,    10),
-    'mirror_cas': ('pmos', 5,    0.25, 1),
+    'mirror_cas': ('pmos', 20,   0.25, 4),
     'steer':     ('nmos', 5,     0.25, 8),   # fingers of the stretch one
     'steer_st':  ('nmos', 0.625, 0.25, 1),
-    'steer_up':  ('pmos', 5,     0.25, 1),
+    'steer_up':  ('pmos', 20,    0.25, 4),
     'bal_n':     ('nmos', 5,     0.25, 8),
     'bal_n4':    ('nmos', 3.75,  0.25, 6),
-    'bal_p':     ('pmos', 5,     0.25, 1),
+    'bal_p':     ('pmos', 20,    0.25, 4),
     'pre':       ('pmos', 3.1,   0.13, 1),
     'drv_dn_p':  ('pmos', 3,     0.13, 1),
-    'drv_dn_n':  ('nmos', 0.5,   0.5,  1),
+    'drv_dn_n':  ('nmos', 0.5,   0.13, 1),
     'st_tg_n':   ('nmos', 4,     0.13, 2),
     'st_tg_p':   ('pmos', 4,     0.13, 2),
     'idle_tg_n': ('nmos', 1,     0.13, 1),
     'idle_tg_p': ('pmos', 1,     0.13, 1),
-    'drv_up_p':  ('pmos', 0.5,   0.5,  1),
+    'drv_up_p':  ('pmos', 1,     0.13, 1),
     'drv_up_n':  ('nmos', 3,     0.13, 1),
     'dec_n':     ('nmos', 26,    26,   1),
     'dec_p':     ('pmos', 26,    26,   1),
@@ -96,11 +96,19 @@ STEERING_ROW = [
         ('xsw.xmgdcp', 'drv_dn_p', 'xsw.gdc', 'xsw.dnb', 'vcd'),
         ('xsw.xmgdvp', 'drv_dn_p', 'xsw.gdv', 'xsw.dnt', 'vcd'),
     ]),
+    # skew logic: each enable and its copy one buffer later
     ('S', [
-        ('xsw.xdvdn1', 'sg13g2_inv_4', {'Y': 'xsw.dnb', 'A': 'dn_en'}),
-        ('xsw.xdvdn2', 'sg13g2_inv_4', {'Y': 'xsw.dnt', 'A': 'xsw.dnb'}),
-        ('xsw.xdvup1', 'sg13g2_inv_4', {'Y': 'xsw.upb', 'A': 'up_en'}),
-        ('xsw.xdvup2', 'sg13g2_inv_4', {'Y': 'xsw.upt', 'A': 'xsw.upb'}),
+        ('xsw.xdvdnd', 'sg13g2_buf_1', {'X': 'xsw.dnd', 'A': 'dn_en'}),
+        ('xsw.xdvdn1', 'sg13g2_nor2_1', {'Y': 'xsw.dnb', 'A': 'dn_en',
+                                         'B': 'xsw.dnd'}),
+        ('xsw.xdvdn2', 'sg13g2_and2_1', {'X': 'xsw.dnt', 'A': 'dn_en',
+                                         'B': 'xsw.dnd'}),
+        ('xsw.xdvupd', 'sg13g2_buf_1', {'X': 'xsw.upd', 'A': 'up_en'}),
+        ('xsw.xdvupn', 'sg13g2_nor2_1', {'Y': 'xsw.upn', 'A': 'up_en',
+                                         'B': 'xsw.upd'}),
+        ('xsw.xdvup1', 'sg13g2_inv_1', {'Y': 'xsw.upt', 'A': 'xsw.upn'}),
+        ('xsw.xdvup2', 'sg13g2_nand2_1', {'Y': 'xsw.upb', 'A': 'up_en',
+                                          'B': 'xsw.upd'}),
     ]),
     ('N', [
         ('xsw.xmgucn', 'drv_up_n', 'xsw.guc', 'xsw.upt', 'vcp'),
@@ -110,12 +118,12 @@ STEERING_ROW = [
         ('xsw.xmpcf', 'pre', 'cf', 'xsw.preb', 'vchg'),
         ('xsw.xmgucp', 'drv_up_p', 'xsw.guc', 'xsw.upt', 'vdda'),
         ('xsw.xmguvp', 'drv_up_p', 'xsw.guv', 'xsw.upb', 'vdda'),
-        ('xsw.xmbp1', 'bal_p', 'cst', 'vdda', 'iup'),
-        ('xsw.xmbp2', 'bal_p', 'cst', 'vdda', 'iup'),
+        ('xsw.xmbp1', 'bal_p', 'cst', 'vdda', 'xsrc.npd'),
+        ('xsw.xmbp2', 'bal_p', 'cst', 'vdda', 'xsrc.npd'),
         ('xsw.xmsuc', 'steer_up', 'cf', 'xsw.guc', 'iup'),
         ('xsw.xmsuv', 'steer_up', 'vchg', 'xsw.guv', 'iup'),
-        ('xsw.xmbp3', 'bal_p', 'cst', 'vdda', 'iup'),
-        ('xsw.xmbp4', 'bal_p', 'cst', 'vdda', 'iup'),
+        ('xsw.xmbp3', 'bal_p', 'cst', 'vdda', 'xsrc.npd'),
+        ('xsw.xmbp4', 'bal_p', 'cst', 'vdda', 'xsrc.npd'),
     ]),
     # PMOS mirror halves ABBA between its end dummies, in one well
     ('P', [
@@ -269,7 +277,7 @@ SHIELDED = ['cf', 'cst']
 # preamplifier's outputs, then the second stage, latch and set-reset latch)
 # the lowest above the comparator row, so that their risers stay short.
 NEAR = ['xsw.guc', 'xsw.guv', 'xsw.upt', 'xsw.upb', 'iup', 'xsw.gdc', 'xsw.gdv',
-        'xsw.dnb', 'xsw.dnt', 'xsw.nsd', 'xsw.stb', 'xsw.stt',
+        'xsw.dnb', 'xsw.dnt', 'xsw.upn', 'xsw.upd', 'xsw.dnd', 'xsw.nsd', 'xsw.stb', 'xsw.stt',
         'xsw.preb', 'xcmp.pap', 'xcmp.pan', 'xcmp.outp1', 'xcmp.outn1',
         'xcmp.outp2', 'xcmp.outn2', 'xcmp.q', 'xcmp.qb', 'xcmp.sp',
         'xcmp.sn', 'xcmp.lp', 'xcmp.ln', 'xcmp.xp', 'xcmp.xn', 'xcmp.foot',
@@ -510,6 +518,10 @@ STD_PIN = {
     'sg13g2_nor3_1': {'A': (0.48, 1.68), 'B': (1.475, 1.68),
                       'C': (1.92, 1.68), 'Y': (1.06, 0.84)},
     'sg13g2_buf_1':  {'A': (0.48, 2.095), 'X': (1.45, 2.5)},
+    'sg13g2_and2_1': {'A': (0.44, 0.68), 'B': (0.975, 1.65),
+                      'X': (2.02, 2.65)},
+    'sg13g2_nand2_1': {'A': (1.435, 1.685), 'B': (0.475, 1.685),
+                       'Y': (0.96, 2.5)},
 }
 
 

@@ -3,29 +3,36 @@
 // ----------------------------------------------------------------------------
 
 // The flops that end the front and back windows are both made here, so they
-// are one flop type with the same fan-out.
+// are one flop type with the same fan-out. A window's fine time ends on the
+// rising edge that sets q, but the window itself closes on the falling edge
+// after it, when qn follows q. Both windows are padded by the same half
+// period, which leaves their difference alone, and no window is shorter than
+// the padding: a stop just before a rising edge no longer makes a runt that
+// the drivers in the core would lose.
 /* verilator lint_off DECLFILENAME */
 module tdc_win (
   input  logic clk,
   input  logic rst_n,   // reset, synchronously released
   input  logic flag,    // asynchronous flag that opens the window
   input  logic d,       // data into the window-ending flop
-  input  logic kill,    // blocks the run output
-  output logic en,      // window: flag & ~q
-  output logic run,     // q & ~kill
+  output logic en,      // window: flag & ~qn
+  output logic q,       // the window-ending flop, rising edge
+  output logic qn,      // q on the following falling edge: closes the window
   output logic q_s      // q resampled one period later
 );
-  logic q;              // the window-ending flop
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) q <= 1'b0;
     else        q <= d;
+
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) qn <= 1'b0;
+    else        qn <= q;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) q_s <= 1'b0;
     else        q_s <= q;
 
-  assign en  = flag & ~q;
-  assign run = q & ~kill;
+  assign en = flag & ~qn;
 endmodule
 /* verilator lint_on DECLFILENAME */
 
@@ -74,19 +81,27 @@ module tdc_splitter (
     else          stop_flag <= start_flag;          // armed from the start
 
   // Front chain: first stage s1 here, the window-ending second stage s2 in
-  // u_front. The back window-ending flop p1 is in u_back.
-  logic s1, p2;
+  // u_front. The back window-ending flop p1 is in u_back. The N counter runs
+  // on the rising-edge flops, s2 & ~p2; the stretch window opens on the
+  // falling edge that closes the back window.
+  logic s1, s2, p1n, p2;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic s2n, p1;         // used inside tdc_win only
+  /* verilator lint_on UNUSEDSIGNAL */
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) s1 <= 1'b0;
     else        s1 <= start_flag;
 
   tdc_win u_front (
-    .clk(clk), .rst_n(rst_n), .flag(start_flag), .d(s1), .kill(p2),
-    .en(dn_en), .run(run_n), .q_s(s3)
+    .clk(clk), .rst_n(rst_n), .flag(start_flag), .d(s1),
+    .en(dn_en), .q(s2), .qn(s2n), .q_s(s3)
   );
 
   tdc_win u_back (
-    .clk(clk), .rst_n(rst_n), .flag(stop_flag), .d(stop_flag), .kill(st_stop),
-    .en(up_en), .run(st_en), .q_s(p2)
+    .clk(clk), .rst_n(rst_n), .flag(stop_flag), .d(stop_flag),
+    .en(up_en), .q(p1), .qn(p1n), .q_s(p2)
   );
+
+  assign run_n = s2 & ~p2;
+  assign st_en = p1n & ~st_stop;
 endmodule

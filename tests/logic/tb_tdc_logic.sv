@@ -60,6 +60,9 @@ module tb_tdc_logic;
   endtask
 
   // One conversion: start off_ps after a rising edge, stop ivl_ps later.
+  // window_checks is cleared for a conversion that the comparator ends
+  // before its front window has run its course.
+  bit window_checks = 1'b1;
   task automatic conv(input longint off_ps, input longint ivl_ps, input bit do_stop);
     @(posedge clk);
     #(off_ps);
@@ -75,11 +78,18 @@ module tb_tdc_logic;
     wait_ready(400);
     check(t_ready_r - t_pre_r == 28 * T,
           $sformatf("precharge %0d ps, want 28 T", t_ready_r - t_pre_r));
-    if (do_stop) begin
-      check(t_dn_f - t_dn_r > T && t_dn_f - t_dn_r <= 2 * T,
+    // Each window is its fine time padded by half a period: it closes on
+    // the falling edge after the rising edge that ends the fine time, and the
+    // stretch window opens on that same falling edge.
+    if (do_stop && window_checks) begin
+      check(t_dn_f - t_dn_r > 3 * T / 2 && t_dn_f - t_dn_r <= 5 * T / 2,
             $sformatf("dn_en width %0d ps", t_dn_f - t_dn_r));
-      check(t_up_f - t_up_r > 0 && t_up_f - t_up_r <= T,
+      check(t_up_f - t_up_r >= T / 2 && t_up_f - t_up_r <= 3 * T / 2,
             $sformatf("up_en width %0d ps", t_up_f - t_up_r));
+      check(t_dn_f % T == 0 && t_up_f % T == 0,
+            $sformatf("windows close on falling edges: %0d, %0d ps", t_dn_f, t_up_f));
+      check(t_st_r == t_up_f, $sformatf("stretch opens at %0d ps, back window closes at %0d ps",
+                                        t_st_r, t_up_f));
     end
   endtask
 
@@ -145,7 +155,7 @@ module tb_tdc_logic;
     wait_ready(500);
     check(known(), $sformatf("no X on any output after the reset calibration: %b", outs));
     check(offset === 8'd0, $sformatf("K after reset = %0d, want 0", $signed(offset)));
-    check(t_dn_f - t_dn_r == 3 * T / 2 && t_up_f - t_up_r == T / 2,
+    check(t_dn_f - t_dn_r == 2 * T && t_up_f - t_up_r == T,
           $sformatf("calibration windows %0d/%0d ps", t_dn_f - t_dn_r, t_up_f - t_up_r));
     check(valid === 0 && discard === 0 && overrange === 0 && code === 0,
           "calibration leaves status and code alone");
@@ -199,7 +209,9 @@ module tb_tdc_logic;
     // seen in the control; status is still cleared and set.
     conv(1300, 60000, 1);           expect_code("60 ns", 480);
     force cmp = 1'b0;
+    window_checks = 1'b0;
     conv(500, 2000, 1);
+    window_checks = 1'b1;
     release cmp;
     expect_discard("comparator stuck low, N = 0", 480);
 
