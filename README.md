@@ -19,7 +19,7 @@ A coarse counter counts whole clock periods, and one stretcher measures the frac
 
 ## 1 Design
 
-The front fine time, from the start edge to the second clock edge after it, discharges Cf (500 fF) at I_dn (18.75 uA). The back fine time, from the stop edge to the next clock edge, recharges it at I_up. Cst (2 pF) then runs down from Vchg at I_st (I_dn / 8) until the comparator finds it below Cf, while the clock counts the ramp. The stretch factor is (Cst / Cf)(I_dn / I_st) = 32, so one count of the ramp is one LSB. The logic forms the code 32 (N - 1) + F less the offset K that a calibration conversion after reset stores, and discards intervals shorter than a period.
+The front fine time, from the start edge to the second clock edge after it, discharges Cf (500 fF) at I_dn (18.75 uA). The back fine time, from the stop edge to the next clock edge, recharges it at I_up. The logic closes each window on the falling clock edge after the rising edge that ends its fine time, so both windows are padded by half a period and none is a runt, and the stretch window opens on that same falling edge. Cst (2 pF) then runs down from Vchg at I_st (I_dn / 8) until the comparator finds it below Cf, while the clock counts the ramp. The stretch factor is (Cst / Cf)(I_dn / I_st) = 32, so one count of the ramp is one LSB. The logic forms the code 32 (N - 1) + F less the offset K that a calibration conversion after reset stores, and discards intervals shorter than a period.
 
 The blocks are listed below. Each analog block is one hand-written SPICE subcircuit in analog/, and the logic is SystemVerilog in rtl/, co-simulated in ngspice through d_cosim and Verilator.
 
@@ -27,7 +27,7 @@ The blocks are listed below. Each analog block is one hand-written SPICE subcirc
 |--------------|----------|
 | tdc_bias     | 10 uA reference into an NMOS diode, low-voltage cascode bias generators, and single-stage buffers that drive vbn, vcn, vcd (the down twins' gate drivers) and vcp |
 | tdc_sources  | mirror devices of I_up (PMOS mirror fed by 8 NMOS units), I_dn (8 units) and I_st (1 unit), 2.34 uA a unit |
-| tdc_switches | twin steering cascodes for the down and up sources with their gate drivers, a fixed stretch cascode steered at its drain by two transmission gates, precharge switches, cst copies of the cf devices |
+| tdc_switches | twin steering cascodes for the down and up sources, made make-before-break on both edges with a fixed skew by kit cells, and their gate drivers, a fixed stretch cascode steered at its drain by two transmission gates, precharge switches, cst copies of the cf devices |
 | tdc_caps     | cap_cmim units of 250 fF, Cf 2 and Cst 8, in a ring of dummies |
 | tdc_comp     | NMOS preamplifier with output offset storage, latch on the falling clock edge |
 | tdc_vbuf     | poly divider to 0.70 VDDA and a two-stage Miller OTA driving Vchg |
@@ -53,46 +53,47 @@ The commands are listed below.
 
 ## 3 Results
 
-The figures below come from the `.ci/run` of commit a5a44a0 on a clean clone with an empty HOME (values.csv of `signoff run signoff/tdc.toml`), with the drawn core extracted (capacitance only) in every bench that holds it. tdc_bias and tdc_vbuf are not drawn, so signoff's table reads "on the schematic" for every row.
+The figures below come from the `.ci/run` of commit 433d431 on a clean clone with an empty HOME (values.csv of `signoff run signoff/tdc.toml`), with the drawn core extracted (capacitance only) in every bench that holds it. tdc_bias and tdc_vbuf are not drawn, so signoff's table reads "on the schematic" for every row. The Tff shift and the noise on vbn, which no row judges, come from by-hand runs of the same sources (runs st8 and noise8).
 
-The benches simulate Magic's netlist of the core with its parallel fingers merged (layout/merge_fingers.py, run by `make extracted`). Magic writes each of the 276 fingers as a device of its own, and fingers on the same four nets with the same width and length become one device with m, 97 in all, while 22 dummies with every terminal on one net are dropped. A finger that Magic gives no source area (as=0) takes the junctions that the kit's MOS subcircuit would compute for it, so the merged netlist is the same circuit as Magic's netlist as the kit reads it (signoff/pending, pex_zero_source_area, records what that reading does to the junction copies on ist). The stretch factor reads 32.045, 31.805 and 32.262 on it against 32.046, 31.804 and 32.261 on Magic's netlist, and the main bench gives the same codes except one at ss_cold that moves from 140 to 141 within the same error range (by-hand runs st7 and m5 on the merged netlist, against the clean-clone run of e158373 for the stretch factor and the by-hand runs main_tt, main_ss_cold and main_ff_hot for the codes). Each run takes about half the time. PSP's own finger count is not used for the merge, because it gave two 2 um fingers 13 % less gate capacitance than the same fingers as two devices. Under mismatch, each merged device takes one threshold draw scaled by the kit to the mean of its fingers, and one width and length error for the group.
+The benches simulate Magic's netlist of the core with its parallel fingers merged (layout/merge_fingers.py, run by `make extracted`): fingers on the same four nets with the same width and length become one device with m, and dummies with every terminal on one net are dropped. A finger that Magic gives no source area (as=0) takes the junctions that the kit's MOS subcircuit would compute for it, so the merged netlist is the same circuit as Magic's netlist as the kit reads it (signoff/pending, pex_zero_source_area). The merge halves each run; PSP's own finger count is not used, because it gave two 2 um fingers 13 % less gate capacitance than the same fingers as two devices.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |-----|-------|----|---------|--------|
-| conversion error (LSB), main | ±1 typical, ±2 | -1 to 0 | -1 to 1 | -1 to 1 |
+| conversion error (LSB), main | ±1 typical, ±2 | -2 to -1 | -1 to 0 | -1 to 0 |
 | offset (LSB), main | reported | 0 | 0 | 0 |
 | discard, main | 1 | 1 | 1 | 1 |
-| ready time (ns), main, worst | ≤ 440 | 364.5 | 263.5 | 376.4 |
-| analog power (mW), main | ≤ 0.5 at tt | 0.328 | 0.266 | 0.385 |
-| stretch factor, stretch | 31.68 to 32.32 | 32.045 | 31.805 | 32.262 |
-| Tff shift (LSB), stretch | printed | -1.63 | -1.58 | -1.39 |
-| stretch factor change, 112 ns against long precharge, history | ±0.01 (own row) | 0.011 | 0.016 | 0.017 |
+| ready time (ns), main, worst | ≤ 440 | 368.5 | 275.5 | 372.4 |
+| analog power (mW), main | ≤ 0.5 at tt | 0.330 | | |
+| stretch factor, stretch | 31.68 to 32.32 | 31.936 | 31.889 | 32.019 |
+| Tff shift (LSB), stretch | printed | -1.09 | -1.11 | -1.26 |
+| window charge, deviation from the plane (LSB), window | ±0.25 (own row) | -1.05 to 0.32 | -0.90 to 0.30 | -1.18 to 0.27 |
+| stretch factor change, 112 ns against long precharge, history | ±0.01 (own row) | 0.0092 | 0.0116 | 0.0088 |
 | vbn settling after the supplies (us), settle | ≤ 1.5 (own row) | 0.96 | 0.73 | 1.22 |
-| reference settling (us), settle | ≤ 1.5 (own row) | 0.65 | 0.45 | 0.89 |
-| buffer phase margin (deg), bias, vbn / vcn / vcd / vcp | ≥ 55 (own rows) | 91.0 / 78.7 / 78.2 / 71.6 | 90.8 / 79.1 / 78.4 / 70.2 | 91.3 / 79.6 / 79.4 / 73.7 |
-| precision (LSB, estimate from .noise), noise (stretch row) | ≤ 0.2 | 0.088 | 0.079 | 0.108 |
-| precharge buffer phase margin (deg), vbuf, least of four states | ≥ 55 | 70.5 | 74.7 | 65.4 |
-| stretch factor under mismatch, 3 sigma of 20 (stretch row) | 31.68 to 32.32 | 31.677 to 32.420 | | |
-| up/down mismatch (%), 3 sigma of 30 (stretch row) | ±1 | -0.81 to 0.31 | | |
-| noise on vbn (uV), noise | printed | 16.7 | 15.6 | 17.7 |
+| reference settling (us), settle | ≤ 1.5 (own row) | 0.64 | 0.45 | 0.89 |
+| buffer phase margin (deg), bias, vbn / vcn / vcd / vcp | ≥ 55 (own rows) | 91.0 / 78.6 / 78.1 / 71.6 | 90.8 / 79.1 / 78.4 / 70.7 | 91.3 / 79.6 / 79.4 / 75.7 |
+| precision (LSB, estimate from .noise), noise (stretch row) | ≤ 0.2 | 0.089 | 0.079 | 0.110 |
+| precharge buffer phase margin (deg), vbuf, least of four states | ≥ 55 | 70.4 | 74.7 | 65.3 |
+| stretch factor under mismatch, 3 sigma of 20 (stretch row) | 31.68 to 32.32 | 31.607 to 32.244 | | |
+| up/down mismatch (%), 3 sigma of 30 (stretch row) | ±1 | -0.89 to 0.42 | | |
+| noise on vbn (uV), noise | printed | 16.7 | | |
 
-Every binding row of the specification is met at the three locked corners. The history row of the design's own misses at every corner and stands in signoff/pending with three recorded attempts (doc/failures/stretch_precharge_history.md). The stretch factor's 3-sigma band under mismatch misses at both ends, a stretch row that gates nothing. It read 31.675 to 32.369 on Magic's netlist in the run of e158373; the merged devices draw their mismatch differently, and the 20 samples give a mean of 32.049 against 32.022 and a sigma of 0.124 against 0.116. The crossed corners, rerun on the merged netlist, are in doc/crossings.md, where the stretch factor, the precharge history and the up/down mismatch miss at some crossings.
+The windows are padded in the logic by half a period, the up steering cascode has four fingers with a bias that gives it room near cf = vchg, and the twins are make-before-break on both edges with a fixed skew (doc/failures/window_charge_up_cascode.md). Back windows from 0 to 4 ns that do not overlap the front window now read within -0.18 to +0.36 LSB of one plane, against -1.42 to +0.58 before, and the stretch factor's spread over the locked corners fell from 0.46 to 0.13. Windows that overlap, as in the calibration, the offset conversion and every interval below two periods, still read 0.5 to 1.2 LSB short, half of it from the wiring of idn (doc/failures/window_charge_overlap.md). That is why the conversion error reads -2 to -1 at tt, which misses the specification's ±1 at the typical corner: the main bench now converts a stop inside the front window's padding (8.5 ns, -2), a stop 0.75 ns after the front window (-1) and a stop 0.1 ns before a clock edge (-1). The row, the window row, the history row at ss_cold, the stretch factor's mismatch band (31.607 at its low end) and the crossings' misses (doc/crossings.md) stand in signoff/pending with their figures and attempts.
 
-The idle supply power of each block at tt, from the bias bench's operating point with the extracted core, is given in the table below. The main bench's 0.328 mW is the average over its seven conversions and includes the 12 uW of the reference current and the switching of the core's window drivers and comparator latch.
+The idle supply power of each block at tt, from the bias bench's operating point with the extracted core (run bias8_tt by hand), is given in the table below. The main bench's 0.330 mW is the average over its seven conversions and includes the 12 uW of the reference current and the switching of the core's window drivers and comparator latch.
 
 | Block | Idle power at tt (uW) |
 |-------|-----------------------|
-| bias generators (with the tail bias branch) | 13.5 |
+| bias generators (with the tail bias branch) | 13.6 |
 | vbn buffer | 69.2 |
 | vcn buffer | 14.9 |
 | vcd buffer | 14.9 |
-| vcp buffer | 28.8 |
+| vcp buffer | 28.2 |
 | precharge buffer (tdc_vbuf) | 76.8 |
-| stretcher core (comparator and idle sources) | 64.8 |
+| stretcher core (comparator and idle sources) | 64.9 |
 
-The four new buffers take 128 uW together at tt, within the plan's 150 uW. The logic waits 384 periods (1.54 us) after reset before it calibrates, 24 % more than the slowest vbn settling measured at the locked corners and crossings (1.24 us at ff_hot_low), and no less than the 1.5 us that the settle row allows. The main bench releases reset when the supplies reach their final values. On the merged netlist it took 14.0, 14.7 and 15.3 CPU-minutes at tt, ss_cold and ff_hot by hand with six other simulations on the machine (runs m5), and the stretch bench 3.1 to 3.5 (runs st7).
+The four line buffers take 128 uW together at tt, within the plan's 150 uW. The logic waits 384 periods (1.54 us) after reset before it calibrates, 24 % more than the slowest vbn settling measured at the locked corners and crossings (1.24 us at ff_hot_low), and no less than the 1.5 us that the settle row allows. The main bench releases reset when the supplies reach their final values.
 
-The `.ci/run` of commit a5a44a0 on a clean clone with an empty HOME took 19 minutes 22 seconds of wall time on 8 cores and 140.8 CPU-minutes (user and system time of the run and all its simulations, from bash's `time`), with the two configurations side by side. It meets the plan's 40 minutes on 8 cores and 200 CPU-minutes. A second clean-clone run, of commit 7066481, which changed only documents and the merge script's header, gave the same values.csv in 18 minutes 46 seconds and 137.0 CPU-minutes. The drawn core passes DRC and LVS in its own configuration (signoff/tdc_core.toml), which also judges its stretch factor and catches the planted open Cst unit. The model, the logic bench, the reset test, the OpenROAD flow, the datasheet, the window-charge work and the two-channel version are not built yet. Every open item is listed in signoff/pending.
+The `.ci/run` of commit 433d431 on a clean clone with an empty HOME took 25 minutes 18 seconds of wall time on 8 cores and 174.8 CPU-minutes (user and system time of the run and all its simulations, from bash's `time`), with the two configurations side by side. It meets the plan's 40 minutes on 8 cores and 200 CPU-minutes; the window bench added about 25 CPU-minutes. The last lines were SIGNOFF OPEN for signoff/tdc.toml (every failing item on the pending list) and SIGNOFF PASS for signoff/tdc_core.toml, where the drawn core passes DRC and LVS, its stretch factor is judged and the planted open Cst unit is caught. The model, the logic bench, the reset test, the OpenROAD flow, the datasheet and the two-channel version are not built yet. Every open item is listed in signoff/pending.
 
 ## 4 Files
 

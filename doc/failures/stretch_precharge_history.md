@@ -83,3 +83,9 @@ A cure has to make ist settle within 112 ns after a full ramp, for example
 a cascode of more gm on ist and on idn and iup alike, or a smaller balance
 load, and the capacitor ledger and the stretch factor must be taken again
 after it. Neither was tried here.
+
+With the windows padded and the up cascode mended (window_charge_up_cascode.md)
+the history bench reads +0.0092 (tt), +0.0116 (ss_cold) and +0.0088 (ff_hot)
+on the extracted core (runs h8 by hand), so only ss_cold still misses. The
+up path's iup no longer carries a corner-dependent share of each window into
+the stretch, which was part of the difference; ist was not changed.

@@ -21,17 +21,21 @@ Trials on the schematic with the extraction's wire loads lumped to ground
   copies at L 0.5u (W doubled) and at L 1u (W four times), with the vcn bias
   diode at the same density (runs wx_vh, wx_vi): -0.88 to +0.34 and -0.94
   to +0.38, no change;
+- the same family four times as wide (W 20u in 8 fingers, L 0.25u) with its
+  bias diode at the same density (run wx_vl): -1.33 to +0.48, worse, as
+  their junctions and gates add to idn;
 - idn's 220 fF of wiring taken out (run wx_vk): -0.47 to +0.22, and with
   iup's 69 fF taken out as well (run wx_vj): -0.47 to +0.22.
 
 So half of the overlap deficit and of the slope after a long front window is
-the wiring capacitance of idn, the drain bus of the eight interdigitated down
-units, which runs shielded across the source row and down to the steering
-row. During a front window idn drops about 17 mV as cf falls 0.3 V (probe
-run on the schematic), and what that wiring gives up or takes back depends on
-how far cf moved while the down window was open, which an overlapping back
-window changes. The longer cascodes did not reduce idn's movement, so it is
-not the cascode's output resistance alone; its cause was not found.
+the wiring capacitance of idn, the drain bus of the eight interdigitated
+down units, which runs shielded across the source row and down to the
+steering row. During a front window idn drops about 17 mV as cf falls 0.3 V
+(probe run on the schematic), and what that wiring gives up or takes back
+depends on how far cf moved while the down window was open, which an
+overlapping back window changes. Neither longer nor wider down cascodes
+reduced the deficit, so idn's movement is not the cascode's output
+resistance or its knee alone; its cause was not found.
 
 Not mended. The cure to try is in the drawn core: shorten idn (the down
 units' drains joined beside the source row and one track to the cascodes,
