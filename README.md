@@ -93,7 +93,7 @@ The idle supply power of each block at tt, from the bias bench's operating point
 
 The four line buffers take 128 uW together at tt, within the plan's 150 uW. The logic waits 384 periods (1.54 us) after reset before it calibrates, 24 % more than the slowest vbn settling measured at the locked corners and crossings (1.24 us at ff_hot_low), and no less than the 1.5 us that the settle row allows. The main bench releases reset when the supplies reach their final values.
 
-The `.ci/run` of commit 433d431 on a clean clone with an empty HOME took 25 minutes 18 seconds of wall time on 8 cores and 174.8 CPU-minutes (user and system time of the run and all its simulations, from bash's `time`), with the two configurations side by side. It meets the plan's 40 minutes on 8 cores and 200 CPU-minutes; the window bench added about 25 CPU-minutes. The last lines were SIGNOFF OPEN for signoff/tdc.toml (every failing item on the pending list) and SIGNOFF PASS for signoff/tdc_core.toml, where the drawn core passes DRC and LVS, its stretch factor is judged and the planted open Cst unit is caught. The model, the logic bench, the reset test, the OpenROAD flow, the datasheet and the two-channel version are not built yet. Every open item is listed in signoff/pending.
+The `.ci/run` of commit 433d431 on a clean clone with an empty HOME took 25 minutes 18 seconds of wall time on 8 cores and 174.8 CPU-minutes (user and system time of the run and all its simulations, from bash's `time`), with the two configurations side by side. It meets the plan's 40 minutes on 8 cores and 200 CPU-minutes; the window bench added about 25 CPU-minutes. A second clean-clone run, of commit a197f9c, which changed only documents and the pending list, gave the same values.csv in 24 minutes 33 seconds and 166.4 CPU-minutes, and exited 0. The last lines were SIGNOFF OPEN for signoff/tdc.toml (every failing item on the pending list) and SIGNOFF PASS for signoff/tdc_core.toml, where the drawn core passes DRC and LVS, its stretch factor is judged and the planted open Cst unit is caught. The model, the logic bench, the reset test, the OpenROAD flow, the datasheet and the two-channel version are not built yet. Every open item is listed in signoff/pending.
 
 ## 4 Files
 
