@@ -26,6 +26,9 @@ Trials on the schematic with the extraction's wire loads lumped to ground
   their junctions and gates add to idn;
 - idn's 220 fF of wiring taken out (run wx_vk): -0.47 to +0.22, and with
   iup's 69 fF taken out as well (run wx_vj): -0.47 to +0.22.
+- 400 fF on iup in place of its 69 fF, to see whether the up path's share
+  would offset the down path's in an overlap (run wx_vm): -1.09 to +0.47,
+  no help.
 
 So half of the overlap deficit and of the slope after a long front window is
 the wiring capacitance of idn, the drain bus of the eight interdigitated
