@@ -60,10 +60,11 @@ xmcn    ncn ncn vssa vssa sg13_lv_nmos w=2u l=0.25u
 
 * ---- PMOS cascode bias -------------------------------------------------------
 * The same for the PMOS cascodes. The diode is at the density of the up
-* cascodes (W 20u in tdc_switches), and 120 um of rhigh puts 0.17 to 0.23 V
-* across the mirror, leaving the up cascode 0.12 to 0.2 V at cf = vchg. 100
-* um left the mirror 0.16 V at ff_hot, in its knee, where iup's edges moved
-* the current (window bench, schematic).
+* cascodes (W 20u in tdc_switches), and 120 um of rhigh puts 0.19 to 0.24 V
+* across the mirror, leaving the up cascode 0.10 to 0.21 V at cf = vchg (DC
+* sweeps of the up path at the locked corners, schematic). 100 um left the
+* mirror 0.16 V at ff_hot, in its knee, where iup's edges moved the current
+* (window bench, schematic).
 xmfcp1  nfcp iref vssa vssa sg13_lv_nmos w=5u l=10u
 + as=1.7p ad=1.7p ps=10.7u pd=10.7u
 xmfcp2  nfcp iref vssa vssa sg13_lv_nmos w=5u l=10u

@@ -39,9 +39,10 @@ xdvpr1  preb  pre_en vdda vssa sg13g2_inv_4
 * ---- cascode gate drivers, NMOS cascodes --------------------------------------
 * Each gate goes up to vcd, the drivers' own copy of vcn, through a strong
 * PMOS, its well on vcd to keep the threshold low, and down to vssa through
-* an NMOS of L 0.13u that ends the swing within about 0.3 ns, well inside
-* the skew logic's order. A weak NMOS of L 0.5u had the outgoing twin
-* conducting for over a nanosecond, a tail as long as the shortest window.
+* an NMOS of L 0.13u, so that the skew logic, not a weak driver, sets the
+* order of the twins. Weak turn-off devices of L 0.5u kept the outgoing twin
+* of an 8-finger up cascode conducting for 2 to 3 ns, as long as the
+* shortest window (doc/failures, window_charge_up_cascode).
 xmgdcp  gdc   dnb  vcd  vcd  sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmgdcn  gdc   dnb  vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmgdvp  gdv   dnt  vcd  vcd  sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -92,8 +93,9 @@ xmstvp  vchg  stt  nsd  vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68
 * Four fingers of W 5u: near cf = vchg the up cascode has only 0.1 to 0.2 V
 * across it, and one finger sat in the knee there, so iup followed cf by up
 * to 0.3 V/V and the charge that iup's 0.2 pF trades at each edge bent the
-* back window's charge with cf. W 20u halves the saturation voltage; with the
-* vcp bias moved to match (tdc_bias), iup follows cf by 0.02 to 0.05 V/V.
+* back window's charge with cf. W 20u lowers the saturation voltage; with the
+* vcp bias moved to match (tdc_bias), iup follows cf by 0.02 to 0.05 V/V
+* (DC sweeps of the up path, schematic).
 xmsuc   cf    guc  iup  vdda sg13_lv_pmos w=20u l=0.25u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xmsuv   vchg  guv  iup  vdda sg13_lv_pmos w=20u l=0.25u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 

@@ -21,7 +21,7 @@
 * calibration conversion (tf 6 ns, tb 2 ns) and a 4.5 ns interval do. Cases
 * 33 and 34 open it inside the front window's padding, 0.75 and 1.5 ns after
 * the rising edge that ends the front fine time.
-* Precharge runs pch between cases, the least that the logic gives.
+* Precharge runs at least pch between cases, the least that the logic gives.
 
 .param per  = 4n
 .param tr   = 50p
@@ -433,7 +433,8 @@ while c lt nc
   let d = dev[c]
   let f = xf[c]*1e9
   let b = xb[c]*1e9
-  echo "case $&c: tf $&f ns, tb $&b ns, deviation $&d LSB"
+  let n = c + 1
+  echo "case $&n: tf $&f ns, tb $&b ns, deviation $&d LSB"
   let c = c + 1
 end
 let lsb_mv = lsb*1000

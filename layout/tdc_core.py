@@ -277,7 +277,8 @@ SHIELDED = ['cf', 'cst']
 # preamplifier's outputs, then the second stage, latch and set-reset latch)
 # the lowest above the comparator row, so that their risers stay short.
 NEAR = ['xsw.guc', 'xsw.guv', 'xsw.upt', 'xsw.upb', 'iup', 'xsw.gdc', 'xsw.gdv',
-        'xsw.dnb', 'xsw.dnt', 'xsw.upn', 'xsw.upd', 'xsw.dnd', 'xsw.nsd', 'xsw.stb', 'xsw.stt',
+        'xsw.dnb', 'xsw.dnt', 'xsw.upn', 'xsw.upd', 'xsw.dnd', 'xsw.nsd',
+        'xsw.stb', 'xsw.stt',
         'xsw.preb', 'xcmp.pap', 'xcmp.pan', 'xcmp.outp1', 'xcmp.outn1',
         'xcmp.outp2', 'xcmp.outn2', 'xcmp.q', 'xcmp.qb', 'xcmp.sp',
         'xcmp.sn', 'xcmp.lp', 'xcmp.ln', 'xcmp.xp', 'xcmp.xn', 'xcmp.foot',
