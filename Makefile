@@ -6,13 +6,29 @@ PYTHON ?= python3
 CONFIG ?= signoff/tdc.toml
 CORNER ?= tt
 
-.PHONY: all cosim layout extracted test check sim-main signoff crossings ledger clean
+.PHONY: all cosim model layout extracted test check sim-main signoff crossings ledger clean
 
-all: cosim
+all: cosim model
 
 # ---- logic library for d_cosim ---------------------------------------------
 cosim:
 	$(MAKE) -C rtl cosim
+
+# ---- logic against the real-number model, in Verilator -----------------------------
+MODEL_SRC := model/tdc_model_bench.sv model/tdc_model.sv rtl/tdc_splitter.sv \
+             rtl/tdc_control.sv rtl/tdc_combine.sv rtl/tdc_logic.sv
+
+model: build/model/tdc_model_bench
+
+build/model/tdc_model_bench: $(MODEL_SRC) Makefile
+	rm -rf build/model/obj
+	mkdir -p build/model/obj
+	verilator --binary --timing --no-sched-zero-delay -O3 -j 2 \
+	    -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O1" -Wno-fatal \
+	    --top-module tdc_model_bench --Mdir build/model/obj -o tdc_model_bench \
+	    $(MODEL_SRC) > build/model/verilator.log 2>&1 \
+	    || { cat build/model/verilator.log; exit 1; }
+	cp build/model/obj/tdc_model_bench $@
 
 # ---- drawn core, written to build/layout/tdc_core.gds ------------------------------
 layout:
@@ -27,7 +43,7 @@ extracted: layout
 	    build/extracted/tdc_core_merged.spice
 
 # ---- unit tests --------------------------------------------------------------
-test: cosim
+test: cosim model
 	$(MAKE) -C rtl test
 	$(PYTHON) -m pytest -q tests
 
@@ -48,7 +64,7 @@ signoff: cosim extracted
 # by side, each into its own log, because the whole TDC's main bench holds
 # three cores for most of its run while the others fall idle. Each log is
 # printed whole once its own run has ended, in the loop's order.
-check: test extracted
+check: test model extracted
 	mkdir -p build/check; \
 	pids=""; \
 	for config in signoff/*.toml; do \
@@ -71,10 +87,10 @@ check: test extracted
 # ---- records outside CI --------------------------------------------------------
 # Each block's shortest bench at the crossed corners. doc/crossings.md keeps
 # the table of the last run.
-crossings: cosim extracted
+crossings: cosim model extracted
 	status=0; \
 	signoff sim signoff/crossings/crossings.toml settle bias stretch history \
-	    window vbuf noise updown comp --samples 0 -j 2 --out build/crossings || status=$$?; \
+	    model vbuf noise updown comp --samples 0 -j 2 --out build/crossings || status=$$?; \
 	cat build/crossings/spec/table.md; \
 	exit $$status
 

@@ -164,6 +164,7 @@ cout    out 0 5f
 
 * ---- times for the measurements --------------------------------------------------------
 .csparam tend = {tend}
+.csparam cslope = {slope}
 .csparam r1 = {t1+pre+back}
 .csparam r2 = {t2+pre+back}
 .csparam r3 = {t3+pre+back}
@@ -240,6 +241,8 @@ let delay756 = delay756*1e9
 let vos456 = vos456*1e3
 let vos600 = vos600*1e3
 let vos756 = vos756*1e3
+let slope_mv_ns = cslope*1e-6
+echo "slope_mv_ns = $&slope_mv_ns"
 echo "delay_ns_456 = $&delay456"
 echo "delay_ns_600 = $&delay600"
 echo "delay_ns_756 = $&delay756"

@@ -139,11 +139,30 @@ xcore   vdda vssa vbn vcn vcd vbp vcp vchg up_en dn_en st_en pre_en az_en clk cm
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(xcore.xcmp.pap) v(xcore.xcmp.pan)
+save v(xcore.xcmp.pap) v(xcore.xcmp.pan) v(xcore.cst)
 * A 0.5 ns step limit carries the latch through its reset edges, where
 * 1 ns stopped with a step too small at tt.
 tran 20p $&tend 0 0.5n
 let vdec = v(xcore.xcmp.pap) - v(xcore.xcmp.pan)
+
+* ---- Cst ramp of the longest conversion -------------------------------------------
+* The line through cst 40 and 200 ns into the 7.5 ns residual's ramp, taken
+* back to its start z4, for the real-number model.
+let ta = z4 + 40n
+let tz = z4 + 200n
+let ca = -1
+let cz = -1
+meas tran ca find v(xcore.cst) at=$&ta
+meas tran cz find v(xcore.cst) at=$&tz
+if ca le 0 or cz le 0
+  echo "cst was not read on the ramp"
+  quit 1
+end
+let ramp = (ca - cz)/(tz - ta)
+let ramp_mv_ns = ramp*1e-6
+let ramp_v0 = ca + ramp*(ta - z4)
+echo "ramp_mv_ns = $&ramp_mv_ns"
+echo "ramp_v0 = $&ramp_v0"
 
 * ---- decision time after each ramp start ----------------------------------------
 * The latch compares the preamplifier's outputs at each falling clock edge,

@@ -8,19 +8,14 @@
 * the following falling edge, as the logic closes them, and the stretch
 * window opens on that falling edge. The enables come through the same kit
 * buffers as in the converter. cf is read rd after the back window closes,
-* averaged over one period, and a plane v = c0 - a tf + b tb is fitted
-* through all cases. A case's deviation is its distance from the plane in
-* LSB, one LSB being the back window's slope times 125 ps: the budget is
-* that every window delivers its current times its fine time plus one
-* constant within 0.25 LSB.
+* averaged over one period, and printed for each case with its tf, tb and k.
 *
-* Cases 1 to 22 sweep tb from 0 to 4 ns after front fine times of 4 and
-* 8 ns, with the back window two periods after the front one. Cases 23 to
-* 30 open the back window g = 0.25, 0.75, 1.5 and 8 ns after the front window
-* closes, and cases 31 and 32 open it inside the front window, as the
-* calibration conversion (tf 6 ns, tb 2 ns) and a 4.5 ns interval do. Cases
-* 33 and 34 open it inside the front window's padding, 0.75 and 1.5 ns after
-* the rising edge that ends the front fine time.
+* The cases are those that a conversion can make, in three kinds. Cases 1
+* to 15 keep the windows apart (k = 2) over tf of 4, 6 and 8 ns and tb from
+* 0 to 4 ns. Cases 16 to 21 put the stop inside the front window's padding
+* (k = 1, tb of 3 and 4 ns), and cases 22 to 27 inside the front fine time
+* (k = 0, tb at most tf less one period), where both windows close on one
+* edge, as in the calibration (tf 6 ns, tb 2 ns).
 * Precharge runs at least pch between cases, the least that the logic gives.
 
 .param per  = 4n
@@ -30,40 +25,33 @@
 .param rd   = 8n
 
 * ---- cases: front fine time tf, back fine time tb, back edge k periods on ------
-.param tf1  = 4n   tb1  = 0n     k1  = 2
-.param tf2  = 4n   tb2  = 0.1n   k2  = 2
-.param tf3  = 4n   tb3  = 0.2n   k3  = 2
-.param tf4  = 4n   tb4  = 0.3n   k4  = 2
-.param tf5  = 4n   tb5  = 0.5n   k5  = 2
-.param tf6  = 4n   tb6  = 0.75n  k6  = 2
-.param tf7  = 4n   tb7  = 1n     k7  = 2
-.param tf8  = 4n   tb8  = 1.5n   k8  = 2
-.param tf9  = 4n   tb9  = 2n     k9  = 2
-.param tf10 = 4n   tb10 = 3n     k10 = 2
-.param tf11 = 4n   tb11 = 4n     k11 = 2
-.param tf12 = 8n   tb12 = 0n     k12 = 2
-.param tf13 = 8n   tb13 = 0.1n   k13 = 2
-.param tf14 = 8n   tb14 = 0.2n   k14 = 2
-.param tf15 = 8n   tb15 = 0.3n   k15 = 2
-.param tf16 = 8n   tb16 = 0.5n   k16 = 2
-.param tf17 = 8n   tb17 = 0.75n  k17 = 2
-.param tf18 = 8n   tb18 = 1n     k18 = 2
-.param tf19 = 8n   tb19 = 1.5n   k19 = 2
-.param tf20 = 8n   tb20 = 2n     k20 = 2
-.param tf21 = 8n   tb21 = 3n     k21 = 2
-.param tf22 = 8n   tb22 = 4n     k22 = 2
-.param tf23 = 4n   g23 = 0.25n   k23 = {floor((pad+g23)/per) + 1}  tb23 = {k23*per - pad - g23}
-.param tf24 = 4n   g24 = 0.75n   k24 = {floor((pad+g24)/per) + 1}  tb24 = {k24*per - pad - g24}
-.param tf25 = 4n   g25 = 1.5n    k25 = {floor((pad+g25)/per) + 1}  tb25 = {k25*per - pad - g25}
-.param tf26 = 4n   g26 = 8n      k26 = {floor((pad+g26)/per) + 1}  tb26 = {k26*per - pad - g26}
-.param tf27 = 8n   g27 = 0.25n   k27 = {floor((pad+g27)/per) + 1}  tb27 = {k27*per - pad - g27}
-.param tf28 = 8n   g28 = 0.75n   k28 = {floor((pad+g28)/per) + 1}  tb28 = {k28*per - pad - g28}
-.param tf29 = 8n   g29 = 1.5n    k29 = {floor((pad+g29)/per) + 1}  tb29 = {k29*per - pad - g29}
-.param tf30 = 8n   g30 = 8n      k30 = {floor((pad+g30)/per) + 1}  tb30 = {k30*per - pad - g30}
-.param tf31 = 6n   tb31 = 2n     k31 = 0
-.param tf32 = 8n   tb32 = 3.5n   k32 = 0
-.param tf33 = 8n   tb33 = 3.25n  k33 = 1
-.param tf34 = 4n   tb34 = 2.5n   k34 = 1
+.param tf1  = 4n   tb1  = 0n   k1  = 2
+.param tf2  = 4n   tb2  = 1n   k2  = 2
+.param tf3  = 4n   tb3  = 2n   k3  = 2
+.param tf4  = 4n   tb4  = 3n   k4  = 2
+.param tf5  = 4n   tb5  = 4n   k5  = 2
+.param tf6  = 6n   tb6  = 0n   k6  = 2
+.param tf7  = 6n   tb7  = 1n   k7  = 2
+.param tf8  = 6n   tb8  = 2n   k8  = 2
+.param tf9  = 6n   tb9  = 3n   k9  = 2
+.param tf10 = 6n   tb10 = 4n   k10 = 2
+.param tf11 = 8n   tb11 = 0n   k11 = 2
+.param tf12 = 8n   tb12 = 1n   k12 = 2
+.param tf13 = 8n   tb13 = 2n   k13 = 2
+.param tf14 = 8n   tb14 = 3n   k14 = 2
+.param tf15 = 8n   tb15 = 4n   k15 = 2
+.param tf16 = 4n   tb16 = 3n   k16 = 1
+.param tf17 = 4n   tb17 = 4n   k17 = 1
+.param tf18 = 6n   tb18 = 3n   k18 = 1
+.param tf19 = 6n   tb19 = 4n   k19 = 1
+.param tf20 = 8n   tb20 = 3n   k20 = 1
+.param tf21 = 8n   tb21 = 4n   k21 = 1
+.param tf22 = 4n   tb22 = 0n   k22 = 0
+.param tf23 = 6n   tb23 = 0n   k23 = 0
+.param tf24 = 6n   tb24 = 2n   k24 = 0
+.param tf25 = 8n   tb25 = 0n   k25 = 0
+.param tf26 = 8n   tb26 = 2n   k26 = 0
+.param tf27 = 8n   tb27 = 4n   k27 = 0
 
 * ---- times: front end edge r, back end edge b ------------------------------------
 * The clock's steady ripple on the bias lines needs a few hundred ns after
@@ -99,14 +87,7 @@
 .param r25 = {t0 + 24*slot}   b25 = {r25 + k25*per}
 .param r26 = {t0 + 25*slot}   b26 = {r26 + k26*per}
 .param r27 = {t0 + 26*slot}   b27 = {r27 + k27*per}
-.param r28 = {t0 + 27*slot}   b28 = {r28 + k28*per}
-.param r29 = {t0 + 28*slot}   b29 = {r29 + k29*per}
-.param r30 = {t0 + 29*slot}   b30 = {r30 + k30*per}
-.param r31 = {t0 + 30*slot}   b31 = {r31 + k31*per}
-.param r32 = {t0 + 31*slot}   b32 = {r32 + k32*per}
-.param r33 = {t0 + 32*slot}   b33 = {r33 + k33*per}
-.param r34 = {t0 + 33*slot}   b34 = {r34 + k34*per}
-.param tend = {r34 + 3*per + pad + rd + 2*per}
+.param tend = {r27 + 3*per + pad + rd + 2*per}
 
 * ---- supplies and reference ----------------------------------------------------
 vdda    vdda 0 {vdd}
@@ -148,14 +129,7 @@ vdn     dns 0 pwl(0 0
 + {r24-tf24} 0 {r24-tf24+tr} {v1} {r24+pad} {v1} {r24+pad+tr} 0
 + {r25-tf25} 0 {r25-tf25+tr} {v1} {r25+pad} {v1} {r25+pad+tr} 0
 + {r26-tf26} 0 {r26-tf26+tr} {v1} {r26+pad} {v1} {r26+pad+tr} 0
-+ {r27-tf27} 0 {r27-tf27+tr} {v1} {r27+pad} {v1} {r27+pad+tr} 0
-+ {r28-tf28} 0 {r28-tf28+tr} {v1} {r28+pad} {v1} {r28+pad+tr} 0
-+ {r29-tf29} 0 {r29-tf29+tr} {v1} {r29+pad} {v1} {r29+pad+tr} 0
-+ {r30-tf30} 0 {r30-tf30+tr} {v1} {r30+pad} {v1} {r30+pad+tr} 0
-+ {r31-tf31} 0 {r31-tf31+tr} {v1} {r31+pad} {v1} {r31+pad+tr} 0
-+ {r32-tf32} 0 {r32-tf32+tr} {v1} {r32+pad} {v1} {r32+pad+tr} 0
-+ {r33-tf33} 0 {r33-tf33+tr} {v1} {r33+pad} {v1} {r33+pad+tr} 0
-+ {r34-tf34} 0 {r34-tf34+tr} {v1} {r34+pad} {v1} {r34+pad+tr} 0)
++ {r27-tf27} 0 {r27-tf27+tr} {v1} {r27+pad} {v1} {r27+pad+tr} 0)
 vup     ups 0 pwl(0 0
 + {b1-tb1} 0 {b1-tb1+tr} {v1} {max(b1+pad, b1-tb1+tr)} {v1} {max(b1+pad, b1-tb1+tr)+tr} 0
 + {b2-tb2} 0 {b2-tb2+tr} {v1} {max(b2+pad, b2-tb2+tr)} {v1} {max(b2+pad, b2-tb2+tr)+tr} 0
@@ -183,14 +157,7 @@ vup     ups 0 pwl(0 0
 + {b24-tb24} 0 {b24-tb24+tr} {v1} {max(b24+pad, b24-tb24+tr)} {v1} {max(b24+pad, b24-tb24+tr)+tr} 0
 + {b25-tb25} 0 {b25-tb25+tr} {v1} {max(b25+pad, b25-tb25+tr)} {v1} {max(b25+pad, b25-tb25+tr)+tr} 0
 + {b26-tb26} 0 {b26-tb26+tr} {v1} {max(b26+pad, b26-tb26+tr)} {v1} {max(b26+pad, b26-tb26+tr)+tr} 0
-+ {b27-tb27} 0 {b27-tb27+tr} {v1} {max(b27+pad, b27-tb27+tr)} {v1} {max(b27+pad, b27-tb27+tr)+tr} 0
-+ {b28-tb28} 0 {b28-tb28+tr} {v1} {max(b28+pad, b28-tb28+tr)} {v1} {max(b28+pad, b28-tb28+tr)+tr} 0
-+ {b29-tb29} 0 {b29-tb29+tr} {v1} {max(b29+pad, b29-tb29+tr)} {v1} {max(b29+pad, b29-tb29+tr)+tr} 0
-+ {b30-tb30} 0 {b30-tb30+tr} {v1} {max(b30+pad, b30-tb30+tr)} {v1} {max(b30+pad, b30-tb30+tr)+tr} 0
-+ {b31-tb31} 0 {b31-tb31+tr} {v1} {max(b31+pad, b31-tb31+tr)} {v1} {max(b31+pad, b31-tb31+tr)+tr} 0
-+ {b32-tb32} 0 {b32-tb32+tr} {v1} {max(b32+pad, b32-tb32+tr)} {v1} {max(b32+pad, b32-tb32+tr)+tr} 0
-+ {b33-tb33} 0 {b33-tb33+tr} {v1} {max(b33+pad, b33-tb33+tr)} {v1} {max(b33+pad, b33-tb33+tr)+tr} 0
-+ {b34-tb34} 0 {b34-tb34+tr} {v1} {max(b34+pad, b34-tb34+tr)} {v1} {max(b34+pad, b34-tb34+tr)+tr} 0)
++ {b27-tb27} 0 {b27-tb27+tr} {v1} {max(b27+pad, b27-tb27+tr)} {v1} {max(b27+pad, b27-tb27+tr)+tr} 0)
 vst     sts 0 pwl(0 0
 + {b1+pad} 0 {b1+pad+tr} {v1} {b1+pad+rd+per} {v1} {b1+pad+rd+per+tr} 0
 + {b2+pad} 0 {b2+pad+tr} {v1} {b2+pad+rd+per} {v1} {b2+pad+rd+per+tr} 0
@@ -218,14 +185,7 @@ vst     sts 0 pwl(0 0
 + {b24+pad} 0 {b24+pad+tr} {v1} {b24+pad+rd+per} {v1} {b24+pad+rd+per+tr} 0
 + {b25+pad} 0 {b25+pad+tr} {v1} {b25+pad+rd+per} {v1} {b25+pad+rd+per+tr} 0
 + {b26+pad} 0 {b26+pad+tr} {v1} {b26+pad+rd+per} {v1} {b26+pad+rd+per+tr} 0
-+ {b27+pad} 0 {b27+pad+tr} {v1} {b27+pad+rd+per} {v1} {b27+pad+rd+per+tr} 0
-+ {b28+pad} 0 {b28+pad+tr} {v1} {b28+pad+rd+per} {v1} {b28+pad+rd+per+tr} 0
-+ {b29+pad} 0 {b29+pad+tr} {v1} {b29+pad+rd+per} {v1} {b29+pad+rd+per+tr} 0
-+ {b30+pad} 0 {b30+pad+tr} {v1} {b30+pad+rd+per} {v1} {b30+pad+rd+per+tr} 0
-+ {b31+pad} 0 {b31+pad+tr} {v1} {b31+pad+rd+per} {v1} {b31+pad+rd+per+tr} 0
-+ {b32+pad} 0 {b32+pad+tr} {v1} {b32+pad+rd+per} {v1} {b32+pad+rd+per+tr} 0
-+ {b33+pad} 0 {b33+pad+tr} {v1} {b33+pad+rd+per} {v1} {b33+pad+rd+per+tr} 0
-+ {b34+pad} 0 {b34+pad+tr} {v1} {b34+pad+rd+per} {v1} {b34+pad+rd+per+tr} 0)
++ {b27+pad} 0 {b27+pad+tr} {v1} {b27+pad+rd+per} {v1} {b27+pad+rd+per+tr} 0)
 * precharge and offset storage open at the front window and close after the read
 vpre    pres 0 pwl(0 {v1}
 + {r1-tf1} {v1} {r1-tf1+tr} 0 {b1+pad+rd+per} 0 {b1+pad+rd+per+tr} {v1}
@@ -254,14 +214,7 @@ vpre    pres 0 pwl(0 {v1}
 + {r24-tf24} {v1} {r24-tf24+tr} 0 {b24+pad+rd+per} 0 {b24+pad+rd+per+tr} {v1}
 + {r25-tf25} {v1} {r25-tf25+tr} 0 {b25+pad+rd+per} 0 {b25+pad+rd+per+tr} {v1}
 + {r26-tf26} {v1} {r26-tf26+tr} 0 {b26+pad+rd+per} 0 {b26+pad+rd+per+tr} {v1}
-+ {r27-tf27} {v1} {r27-tf27+tr} 0 {b27+pad+rd+per} 0 {b27+pad+rd+per+tr} {v1}
-+ {r28-tf28} {v1} {r28-tf28+tr} 0 {b28+pad+rd+per} 0 {b28+pad+rd+per+tr} {v1}
-+ {r29-tf29} {v1} {r29-tf29+tr} 0 {b29+pad+rd+per} 0 {b29+pad+rd+per+tr} {v1}
-+ {r30-tf30} {v1} {r30-tf30+tr} 0 {b30+pad+rd+per} 0 {b30+pad+rd+per+tr} {v1}
-+ {r31-tf31} {v1} {r31-tf31+tr} 0 {b31+pad+rd+per} 0 {b31+pad+rd+per+tr} {v1}
-+ {r32-tf32} {v1} {r32-tf32+tr} 0 {b32+pad+rd+per} 0 {b32+pad+rd+per+tr} {v1}
-+ {r33-tf33} {v1} {r33-tf33+tr} 0 {b33+pad+rd+per} 0 {b33+pad+rd+per+tr} {v1}
-+ {r34-tf34} {v1} {r34-tf34+tr} 0 {b34+pad+rd+per} 0 {b34+pad+rd+per+tr} {v1})
++ {r27-tf27} {v1} {r27-tf27+tr} 0 {b27+pad+rd+per} 0 {b27+pad+rd+per+tr} {v1})
 xbdn    dn_en dns  vdda vssa sg13g2_buf_4
 xbup    up_en ups  vdda vssa sg13g2_buf_4
 xbst    st_en sts  vdda vssa sg13g2_buf_1
@@ -281,105 +234,111 @@ xcore   vdda vssa vbn vcn vcd vbp vcp vchg up_en dn_en st_en pre_en az_en clk cm
 .csparam m1  = {b1+pad+rd}
 .csparam xf1  = {tf1}
 .csparam xb1  = {tb1}
+.csparam xk1  = {k1}
 .csparam m2  = {b2+pad+rd}
 .csparam xf2  = {tf2}
 .csparam xb2  = {tb2}
+.csparam xk2  = {k2}
 .csparam m3  = {b3+pad+rd}
 .csparam xf3  = {tf3}
 .csparam xb3  = {tb3}
+.csparam xk3  = {k3}
 .csparam m4  = {b4+pad+rd}
 .csparam xf4  = {tf4}
 .csparam xb4  = {tb4}
+.csparam xk4  = {k4}
 .csparam m5  = {b5+pad+rd}
 .csparam xf5  = {tf5}
 .csparam xb5  = {tb5}
+.csparam xk5  = {k5}
 .csparam m6  = {b6+pad+rd}
 .csparam xf6  = {tf6}
 .csparam xb6  = {tb6}
+.csparam xk6  = {k6}
 .csparam m7  = {b7+pad+rd}
 .csparam xf7  = {tf7}
 .csparam xb7  = {tb7}
+.csparam xk7  = {k7}
 .csparam m8  = {b8+pad+rd}
 .csparam xf8  = {tf8}
 .csparam xb8  = {tb8}
+.csparam xk8  = {k8}
 .csparam m9  = {b9+pad+rd}
 .csparam xf9  = {tf9}
 .csparam xb9  = {tb9}
+.csparam xk9  = {k9}
 .csparam m10 = {b10+pad+rd}
 .csparam xf10 = {tf10}
 .csparam xb10 = {tb10}
+.csparam xk10 = {k10}
 .csparam m11 = {b11+pad+rd}
 .csparam xf11 = {tf11}
 .csparam xb11 = {tb11}
+.csparam xk11 = {k11}
 .csparam m12 = {b12+pad+rd}
 .csparam xf12 = {tf12}
 .csparam xb12 = {tb12}
+.csparam xk12 = {k12}
 .csparam m13 = {b13+pad+rd}
 .csparam xf13 = {tf13}
 .csparam xb13 = {tb13}
+.csparam xk13 = {k13}
 .csparam m14 = {b14+pad+rd}
 .csparam xf14 = {tf14}
 .csparam xb14 = {tb14}
+.csparam xk14 = {k14}
 .csparam m15 = {b15+pad+rd}
 .csparam xf15 = {tf15}
 .csparam xb15 = {tb15}
+.csparam xk15 = {k15}
 .csparam m16 = {b16+pad+rd}
 .csparam xf16 = {tf16}
 .csparam xb16 = {tb16}
+.csparam xk16 = {k16}
 .csparam m17 = {b17+pad+rd}
 .csparam xf17 = {tf17}
 .csparam xb17 = {tb17}
+.csparam xk17 = {k17}
 .csparam m18 = {b18+pad+rd}
 .csparam xf18 = {tf18}
 .csparam xb18 = {tb18}
+.csparam xk18 = {k18}
 .csparam m19 = {b19+pad+rd}
 .csparam xf19 = {tf19}
 .csparam xb19 = {tb19}
+.csparam xk19 = {k19}
 .csparam m20 = {b20+pad+rd}
 .csparam xf20 = {tf20}
 .csparam xb20 = {tb20}
+.csparam xk20 = {k20}
 .csparam m21 = {b21+pad+rd}
 .csparam xf21 = {tf21}
 .csparam xb21 = {tb21}
+.csparam xk21 = {k21}
 .csparam m22 = {b22+pad+rd}
 .csparam xf22 = {tf22}
 .csparam xb22 = {tb22}
+.csparam xk22 = {k22}
 .csparam m23 = {b23+pad+rd}
 .csparam xf23 = {tf23}
 .csparam xb23 = {tb23}
+.csparam xk23 = {k23}
 .csparam m24 = {b24+pad+rd}
 .csparam xf24 = {tf24}
 .csparam xb24 = {tb24}
+.csparam xk24 = {k24}
 .csparam m25 = {b25+pad+rd}
 .csparam xf25 = {tf25}
 .csparam xb25 = {tb25}
+.csparam xk25 = {k25}
 .csparam m26 = {b26+pad+rd}
 .csparam xf26 = {tf26}
 .csparam xb26 = {tb26}
+.csparam xk26 = {k26}
 .csparam m27 = {b27+pad+rd}
 .csparam xf27 = {tf27}
 .csparam xb27 = {tb27}
-.csparam m28 = {b28+pad+rd}
-.csparam xf28 = {tf28}
-.csparam xb28 = {tb28}
-.csparam m29 = {b29+pad+rd}
-.csparam xf29 = {tf29}
-.csparam xb29 = {tb29}
-.csparam m30 = {b30+pad+rd}
-.csparam xf30 = {tf30}
-.csparam xb30 = {tb30}
-.csparam m31 = {b31+pad+rd}
-.csparam xf31 = {tf31}
-.csparam xb31 = {tb31}
-.csparam m32 = {b32+pad+rd}
-.csparam xf32 = {tf32}
-.csparam xb32 = {tb32}
-.csparam m33 = {b33+pad+rd}
-.csparam xf33 = {tf33}
-.csparam xb33 = {tb33}
-.csparam m34 = {b34+pad+rd}
-.csparam xf34 = {tf34}
-.csparam xb34 = {tb34}
+.csparam xk27 = {k27}
 
 .control
 set num_threads=1
@@ -388,59 +347,19 @@ save v(xcore.cf)
 tran 20p $&tend 0 0.5n
 
 * ---- cf of each case ----------------------------------------------------------------
-let nc = 34
-let vv = vector(nc)
-let xf = vector(nc)
-let xb = vector(nc)
-let c = 0
-foreach j 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34
+foreach j 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27
   let ta = m$j
   let tz = ta + per
   let res = -1
   meas tran res avg v(xcore.cf) from=$&ta to=$&tz
-  if res le 0
+  if res lt 0
     echo "cf of case $j was not read"
     quit 1
   end
-  let vv[c] = res
-  let xf[c] = xf$j
-  let xb[c] = xb$j
-  let c = c + 1
+  let f = xf$j*1e9
+  let b = xb$j*1e9
+  let k = xk$j
+  echo "case $j: tf $&f ns, tb $&b ns, k $&k, cf $&res V"
 end
-
-* ---- plane through all cases ---------------------------------------------------------
-let fm = mean(xf)
-let bm = mean(xb)
-let vm = mean(vv)
-let df = xf - fm
-let db = xb - bm
-let dv = vv - vm
-let sff = mean(df*df)
-let sbb = mean(db*db)
-let sfb = mean(df*db)
-let svf = mean(dv*df)
-let svb = mean(dv*db)
-let det = sff*sbb - sfb*sfb
-let sa = (svf*sbb - svb*sfb)/det
-let sb = (sff*svb - sfb*svf)/det
-let lsb = sb*125p
-let dev = (dv - sa*df - sb*db)/lsb
-let dmax = vecmax(dev)
-let dmin = vecmin(dev)
-let updn = (sb/(-sa) - 1)*100
-let c = 0
-while c lt nc
-  let d = dev[c]
-  let f = xf[c]*1e9
-  let b = xb[c]*1e9
-  let n = c + 1
-  echo "case $&n: tf $&f ns, tb $&b ns, deviation $&d LSB"
-  let c = c + 1
-end
-let lsb_mv = lsb*1000
-echo "lsb_mv = $&lsb_mv"
-echo "up_down_pct = $&updn"
-echo "deviation_lsb = $&dmin"
-echo "deviation_lsb = $&dmax"
 .endc
 .end

@@ -7,7 +7,7 @@ module tdc_control #(
 ) (
   input  logic       clk,
   input  logic       rst_n,     // reset, synchronously released
-  input  logic       cal,       // pin: rising edge while ready asks for a calibration
+  input  logic       cal,       // pin: rising edge asks for a calibration
   input  logic       cmp,       // comparator, changes just after falling edges
   input  logic       s3,        // start seen (settled)
   input  logic       run_n,     // N counter enable from the splitter
@@ -166,6 +166,9 @@ module tdc_control #(
       end
       // Calibration result, one period after the end.
       if (fin && is_cal && !ovr && n == 8'd1) cal_need <= 1'b0;
+
+      // A cal edge while busy is kept, and the next precharge calibrates.
+      if (cal_rise && state != S_IDLE) cal_need <= 1'b1;
     end
 
   assign res_load = fin & ~is_cal;
