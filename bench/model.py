@@ -438,6 +438,9 @@ def evaluate(logs, folder, seed):
     emit("window_deviation_lsb", plane["dev"].max())
     for j, (f, b, k, d) in enumerate(zip(plane["tf"], plane["tb"], plane["kind"], plane["dev"]), 1):
         print(f"window case {j}: {KINDS[k]}, tf {f:g} ns, tb {b:g} ns, deviation {d:+.3f} LSB")
+    for cm in (456, 600, 756):
+        print(f"comparator at {cm} mV: delay {comp[f'delay_ns_{cm}']:.4g} ns, "
+              f"offset {comp[f'offset_mv_{cm}']:.4g} mV")
 
 
 if __name__ == "__main__":

@@ -349,3 +349,86 @@ their fixes and covering benches land with that work.
      - The clean-clone CI run's time, recorded in the README with the sum
        of its runs' CPU time.
 
+
+5. Review of the changes after the padded windows
+==================================================
+
+The changes after the padded windows (window gain, overlap charge, the
+window charge in the real-number model and the time of the check) were
+checked by one reviewer who read the specification, the plan and the design
+as built, with the window bench's saved node voltages and two trials on the
+extracted core. The table below lists its findings with their covering
+runs. Cases 25, 26 and 29 belong to the window work, whose cures come after
+the model, so their rows stand in signoff/pending with the model bench's
+figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - If nodes following cf load the down path more, an overlap of O ns
+       leaves cf 0.34 O LSB low whichever edge ends it, so the padding
+       cases should read -0.17 and -0.42 LSB, against -0.006 and -0.025
+       measured. The ratio is also largest at ff_hot, where idn should
+       follow cf least.
+     - serious
+     - The explanation is tested before the cure, and the overlap error has
+       a budget of its own. 100 fF added on idn raised the ratio from 4.29
+       to 5.15 % and the overlap cases by about 15 %, and the same on iup
+       raised the ratio by 0.33 %. The DC sweeps of idn and iup against cf
+       at each corner are not run yet.
+     - CI: the model bench's window deck, whose separate cases give the
+       window_gain row at every locked corner; `make crossings` runs the
+       model bench at the crossings (not rerun since the model bench was
+       built).
+   * - 26
+     - With the ratio's share taken off, the stops inside the front fine
+       time keep 0.44 to 0.60 LSB, so at a ratio of exactly 1 the
+       calibration would still read about 0.55 LSB off the separate
+       windows.
+     - serious
+     - Every overlapping case is held within 0.25 LSB of the plane through
+       the separate windows, a row of its own beside the ratio's.
+     - CI: the model bench's window_overlap row (six cases with the stop
+       inside the padding, six inside the front fine time); the main bench's
+       calibration, offset conversion and stop inside the padding.
+   * - 27
+     - A model table over the overlap interpolates the case tb 1 ns, overlap
+       3 ns from overlaps of 2 and 4 ns that no conversion makes, and a
+       code density with a random start averages the split error away.
+     - serious
+     - One table over tf and tb for each of three kinds (windows apart,
+       stop inside the padding, stop inside the front fine time), filled
+       only with cases a conversion makes, interpolated on triangles that
+       keep to the filled part, the kind picked from the logic's edges. The
+       code density runs again with the start tied to a clock edge, and the
+       model prints its conversion error over the whole range.
+     - CI: the model bench at every locked corner (model_dnl, model_inl,
+       model_error and model_error_typical, with the tied-start DNL and INL
+       printed); tests/test_model.py.
+   * - 28
+     - The padded-window check took 206 CPU-minutes against 200, and the
+       model bench and its planted fault add more.
+     - costs margin
+     - The separate window bench is dropped and its row reads the model
+       bench, which runs 27 window cases, the comparator record's deck and
+       the stretch deck once a corner. The standalone comparator record
+       left the check.
+     - The clean-clone CI run's time, recorded in the README.
+   * - 29
+     - idn follows cf at about 0.04 V/V between 0.73 and 0.60 V at tt, while
+       every padded front window at ss_cold ends below 0.57 V, so the down
+       cascode's knee cannot simply be cleared, and a wider cascode adds
+       capacitance to idn.
+     - costs margin
+     - A measured bound on each node's movement down to the lowest cf at
+       ss_cold, with the cascode sized to it and its capacitance in the
+       ledger. Not built yet.
+     - DC sweeps of idn and iup against cf at ss_cold (not run yet); the
+       window_gain row at the crossings.

@@ -57,11 +57,26 @@ module tdc_control #(
   logic cal_rise;
   assign cal_rise = cal_s2 & ~cal_s3;
 
+  // The latch decides after each falling edge, and the stretch window opens
+  // on one. Both are taken into rising-edge flops before the counter and the
+  // sequencer use them, which leaves those a whole period at 250 MHz. Every
+  // count and the end of every stretch move by one period alike, and the
+  // calibration takes the extra count off.
+  logic st_q, cmp_q;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      st_q  <= 1'b0;
+      cmp_q <= 1'b1;
+    end else begin
+      st_q  <= st_en;
+      cmp_q <= cmp;
+    end
+
   // End of conversion, checked in every state; st_stop is high in S_PRE.
   logic f_ovr, n_ovr, end_evt;
-  assign f_ovr   = st_en & cmp & (f == 7'(FMAX));
+  assign f_ovr   = st_q & cmp_q & (f == 7'(FMAX));
   assign n_ovr   = run_n & ~st_stop & (n == 8'(NMAX - 1));
-  assign end_evt = ~st_stop & ((st_en & ~cmp) | f_ovr | n_ovr);
+  assign end_evt = ~st_stop & ((st_q & ~cmp_q) | f_ovr | n_ovr);
 
   // Counters: free to count from the splitter enables until st_stop.
   always_ff @(posedge clk or negedge rst_n)
@@ -73,7 +88,7 @@ module tdc_control #(
       f <= '0;
     end else if (!st_stop) begin
       if (run_n)      n <= n + 8'd1;
-      if (st_en & cmp & (f != 7'(FMAX))) f <= f + 7'd1;
+      if (st_q & cmp_q & (f != 7'(FMAX))) f <= f + 7'd1;
     end
 
   always_ff @(posedge clk or negedge rst_n)
