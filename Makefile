@@ -48,14 +48,14 @@ test: cosim model
 	$(PYTHON) -m pytest -q tests
 
 # ---- one bench, one corner -----------------------------------------------------
-sim-main: cosim extracted
+sim-main: cosim model extracted
 	signoff sim $(CONFIG) main --corner $(CORNER)
 
-sim-%: cosim extracted
+sim-%: cosim model extracted
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 # ---- whole sign-off --------------------------------------------------------------
-signoff: cosim extracted
+signoff: cosim model extracted
 	signoff run $(CONFIG)
 
 # ---- everything CI runs -------------------------------------------------------------

@@ -1,15 +1,8 @@
 # ----------------------------------------------------------------------------
 # model.py   real-number model's parameters, code density and agreement
 # ----------------------------------------------------------------------------
-"""Model bench: block decks at the corner, then the model with the logic.
-
-Run by signoff as a command bench, once for each corner. It simulates the
-window, stretch, comparator, noise and flop decks through $SIGNOFF_HEADER
-and $SIGNOFF_NETLIST, writes the model's parameters for the corner into
-$SIGNOFF_DIR, runs tdc_logic against the model in Verilator and prints the
-figures as "name = number". Any failed simulation or missing figure exits
-non-zero.
-"""
+"""Run by signoff as a command bench, once a corner. Exits non-zero when a
+simulation fails or a figure is missing."""
 
 import math
 import os

@@ -34,17 +34,40 @@ The blocks are listed below. Each analog block is one hand-written SPICE subcirc
 | tdc_core     | sources, switches, caps and comparator, drawn by layout/tdc_core.py |
 | tdc          | the whole converter with input buffers and the logic |
 | tdc_logic    | splitter, sequencer, counters, code combination and discard |
+| tdc_model    | real-number model of the stretcher core, with the core's window enables, clock and cmp as its ports (model/) |
+
+### 1.1 Real-number model
+
+The model stands in for tdc_core beside the unchanged logic. Each window's charge is its slope times its fine time, the front and back slopes taken apart, plus the deviation from the plane through the separate windows, v_cf = v0 - a tf + b tb + dev(tf, tb). The deviation comes from one table over tf and tb for each of three kinds: windows apart, a stop inside the front window's padding, and a stop inside the front fine time. Each table holds only cases that a conversion can make, and is interpolated on triangles that keep to them. The model reads the fine times and the kind from the logic's edges: each fine time runs from its window's opening to the last rising edge before it closes. Cst runs down at the ramp slope from its start level, and the preamplifier decides when cst, delayed by its lag, falls below cf plus its offset, both taken against the cf voltage. The latch takes that decision at each falling edge with a fresh draw of seeded Gaussian noise, sized from the noise deck's estimate. A stop closer than the window-ending flop's setup band before its edge is taken one period late by the real flop, which leaves cf (b - a) T higher for the same count, and the model adds that.
+
+The model bench (`model`, a command bench) runs five decks at its corner through signoff's header and netlist, on the extracted core: the window deck (27 cases, the tables and the plane), the stretch deck (the transistor stretch factor and the Cst ramp), the comparator deck (delay and offset at 0.456, 0.6 and 0.756 V), the noise deck and the flop deck (setup band of sg13g2_dfrbp_1). It writes model.params into its run folder and runs tdc_logic against the model in Verilator:
+
+| Run | Stimulus | Figures |
+|-----|----------|---------|
+| code density, random start | intervals from 4 ns to 1 us on a grid of 1/48 to 1/64 LSB, start phases from a golden-ratio sequence, noise on | dnl_lsb, inl_lsb |
+| code density, tied start | the same grid, start 1 ns after a rising edge | dnl_tied_lsb, inl_tied_lsb |
+| conversion error | every whole LSB from 4.125 ns to 1 us in both start modes, noise off, after the offset at 4.125 ns | error_lsb, offset_lsb |
+| stretch cases | the stretch deck's five conversions | sf, sf_error_pct against the deck's sf |
+
+The grid is chosen so that one code's width carries at most 0.05 LSB rms of counting noise, from the grid's quantisation of its two ends and the noise's random codes near them, and the bench prints that figure (counting_noise_lsb). The DNL is each code's hits over the mean less one, over the codes eight or more inside the range that the sweep covers. The INL is taken at each code's centre against the end-point line, the line through the first and last transitions of those codes. The window deck also gives the window gain (b / a - 1) and every case's deviation from the plane, judged by the window rows.
+
+The logic bench (`logic`) checks tdc_logic against the model with its design values (model/nominal.params) over directed intervals at every period edge and one LSB either side, 60, 1,000 and 1,008 ns, a missing stop, a start while busy, a stop without a start and cal while idle and while converting, and 10,000 fixed-seed random intervals up to 1.05 us. The reset test (`reset`, Icarus) starts from unknown flops and fails on any unknown output after reset is released at power-up, during a conversion and during a calibration. The flow (`flow`) runs OpenROAD-flow-scripts on tdc_logic at 4 ns with the slow and fast corners and a 5 % derate.
 
 ## 2 Building and testing
 
-The project needs the IHP SG13G2 PDK in $PDK_ROOT, ngspice 45, Verilator, Icarus Verilog, Python 3 with NumPy and pytest, and the `signoff` command, which judges every figure against the specification's locked limits. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that every row still failing stands in signoff/pending with its reason.
+The project needs the IHP SG13G2 PDK in $PDK_ROOT, ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, Python 3 with NumPy and pytest, and the `signoff` command, which judges every figure against the specification's locked limits. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that every row still failing stands in signoff/pending with its reason.
 
 The commands are listed below.
 
 | Command | Action |
 |---------|--------|
 | `make check` | the test command: logic library, logic and loop-gain tests, `signoff run` on every configuration (side by side, each into build/check), then the pending list |
-| `make test` | logic library for d_cosim, Icarus test of tdc_logic, pytest |
+| `make test` | logic library for d_cosim, the model's Verilator build, Icarus test of tdc_logic, pytest |
+| `make model` | tdc_logic with the real-number model in Verilator (build/model/tdc_model_bench), which the model bench runs |
+| `make sim-model CORNER=tt` | the model bench at one corner |
+| `make -C rtl bench` | the logic bench against the model with its design values |
+| `make -C rtl reset` | the Icarus reset test |
+| `sh flow/run.sh` | the OpenROAD flow of tdc_logic and its four figures |
 | `make extracted` | the drawn core's GDS, Magic's netlist of it through `signoff extract`, and that netlist with its parallel fingers merged, which the benches simulate |
 | `make sim-main CORNER=tt` | one bench at one corner through `signoff sim` (any bench name after `sim-`) |
 | `make ledger` | capacitor ledger of cf and cst at the three corners, outside CI |
@@ -100,9 +123,11 @@ The `.ci/run` of commit 433d431 on a clean clone with an empty HOME took 25 minu
 | Folder | Contents |
 |--------|----------|
 | analog | one SPICE subcircuit per block |
-| rtl | logic and the Makefile of its d_cosim library |
+| rtl | logic, and the Makefile of its d_cosim library, logic bench and reset test |
+| model | real-number model of the stretcher, its Verilator harness and the design values for the logic bench |
+| flow | OpenROAD flow configuration, constraints, run script and report reader |
 | layout | klayout.db script that draws tdc_core, and the merge of its extracted fingers |
-| bench | ngspice benches, the loop-gain post-processing and the error split |
+| bench | ngspice benches and decks, the model bench, the loop-gain post-processing and the error split |
 | signoff | sign-off configurations, locked limits, pending list, crossings configuration |
-| tests | logic testbench, tests of the loop-gain, error-split and finger-merge scripts with their cases, planted faults |
+| tests | logic unit test, logic bench and reset test, tests of the model and of the model-bench, flow, loop-gain, error-split and finger-merge scripts with their cases, planted faults |
 | doc | review table, capacitor ledger, error split, crossings, notes on design failures, layout picture |
