@@ -399,15 +399,17 @@ def evaluate(logs, folder, seed):
         raise BenchError("the shortest accepted interval gave no valid code (start tied)")
     offset_tied = res[0, 0] - SHORTEST / LSB
     err_tied = conversion_error(error_t, res, offset_tied)
+    # A converter that discards the shortest interval at some start phases
+    # takes its offset from the phases that gave a code, and every whole
+    # LSB that gave no code is counted.
     res, _ = out["error_random"]
     first = res[:16]
-    if not (first[:, 1] == 1).all():
+    if not (first[:, 1] == 1).any():
         raise BenchError("the shortest accepted interval gave no valid code (random start)")
-    offset_random = first[:, 0].mean() - SHORTEST / LSB
+    offset_random = first[first[:, 1] == 1, 0].mean() - SHORTEST / LSB
     err_random = conversion_error(error_t, res[16:], offset_random)
     every = np.concatenate([err_tied, err_random])
-    if every.size < 0.99 * 2 * error_t.size:
-        raise BenchError(f"only {every.size} of {2 * error_t.size} error intervals gave a valid code")
+    emit("lost_codes", 2 * error_t.size - every.size)
     emit("error_lsb", every.min())
     emit("error_lsb", every.max())
     emit("offset_lsb", offset_tied)

@@ -76,7 +76,7 @@ The commands are listed below.
 
 ## 3 Results
 
-The figures below come from the `.ci/run` of commit 433d431 on a clean clone with an empty HOME (values.csv of `signoff run signoff/tdc.toml`), with the drawn core extracted (capacitance only) in every bench that holds it. tdc_bias and tdc_vbuf are not drawn, so signoff's table reads "on the schematic" for every row. The Tff shift and the noise on vbn, which no row judges, come from by-hand runs of the same sources (runs st8 and noise8).
+The figures below come from the `.ci/run` of commit 6feb813 on a clean clone with an empty HOME (values.csv of `signoff run signoff/tdc.toml`, and the model bench's own log for the figures that no row judges), with the drawn core extracted (capacitance only) in every bench that holds it. tdc_bias and tdc_vbuf are not drawn, so signoff's table reads "on the schematic" for every row. The Tff shift and the noise on vbn, which no row judges, come from by-hand runs of earlier sources (runs st8 and noise8). Figures of the model are marked "model"; the window figures come from the model bench's window deck on transistors.
 
 The benches simulate Magic's netlist of the core with its parallel fingers merged (layout/merge_fingers.py, run by `make extracted`): fingers on the same four nets with the same width and length become one device with m, and dummies with every terminal on one net are dropped. A finger that Magic gives no source area (as=0) takes the junctions that the kit's MOS subcircuit would compute for it, so the merged netlist is the same circuit as Magic's netlist as the kit reads it (signoff/pending, pex_zero_source_area). The merge halves each run; PSP's own finger count is not used, because it gave two 2 um fingers 13 % less gate capacitance than the same fingers as two devices.
 
@@ -85,22 +85,35 @@ The benches simulate Magic's netlist of the core with its parallel fingers merge
 | conversion error (LSB), main | ±1 typical, ±2 | -2 to -1 | -1 to 0 | -1 to 0 |
 | offset (LSB), main | reported | 0 | 0 | 0 |
 | discard, main | 1 | 1 | 1 | 1 |
-| ready time (ns), main, worst | ≤ 440 | 368.5 | 275.5 | 372.4 |
+| ready time (ns), main, worst | ≤ 440 | 372.5 | 279.5 | 376.4 |
 | analog power (mW), main | ≤ 0.5 at tt | 0.330 | | |
 | stretch factor, stretch | 31.68 to 32.32 | 31.936 | 31.889 | 32.019 |
-| Tff shift (LSB), stretch | printed | -1.09 | -1.11 | -1.26 |
-| window charge, deviation from the plane (LSB), window | ±0.25 (own row) | -1.05 to 0.32 | -0.90 to 0.30 | -1.18 to 0.27 |
+| model DNL, random start (LSB), model | ±0.5 | -0.25 to +0.21 | -0.19 to +0.17 | -0.20 to +0.19 |
+| model INL, random start (LSB), model | ±1 | -0.08 to +0.71 | -0.09 to +0.56 | -0.12 to +0.65 |
+| model DNL, start tied to the clock (LSB), model | printed | -0.29 to +0.81 | -0.52 to +0.77 | -0.19 to +0.62 |
+| model INL, start tied to the clock (LSB), model | printed | -0.55 to +1.23 | -0.52 to +1.18 | -0.66 to +1.19 |
+| model conversion error over the range (LSB), model | ±1 at tt, ±2 (own rows) | -2 to 0 | -2 to 0 | -3 to 0 |
+| model stretch factor, model | 31.68 to 32.32 (own row) | 31.837 | 31.824 | 31.834 |
+| model against transistor stretch factor (%), model | ±1 | -0.31 | -0.20 | -0.58 |
+| counting noise of one code's width (LSB rms), model | ≤ 0.05 | 0.049 | 0.046 | 0.047 |
+| model noise (LSB rms), from the noise deck | printed | 0.100 | 0.088 | 0.124 |
+| window gain (%), model bench | ±0.5 (own row) | +4.40 | +4.07 | +5.57 |
+| overlapping windows against the separate-window plane (LSB), model bench | ±0.25 (own row) | -1.44 to +0.01 | -1.27 to +0.08 | -1.59 to +0.02 |
+| every window case against that plane (LSB), model bench | ±0.25 (own row) | -1.44 to +0.04 | -1.27 to +0.08 | -1.59 to +0.12 |
 | stretch factor change, 112 ns against long precharge, history | ±0.01 (own row) | 0.0092 | 0.0116 | 0.0088 |
 | vbn settling after the supplies (us), settle | ≤ 1.5 (own row) | 0.96 | 0.73 | 1.22 |
 | reference settling (us), settle | ≤ 1.5 (own row) | 0.64 | 0.45 | 0.89 |
-| buffer phase margin (deg), bias, vbn / vcn / vcd / vcp | ≥ 55 (own rows) | 91.0 / 78.6 / 78.1 / 71.6 | 90.8 / 79.1 / 78.4 / 70.7 | 91.3 / 79.6 / 79.4 / 75.7 |
+| buffer phase margin (deg), bias, vbn / vcn / vcd / vcp | ≥ 55 | 91.0 / 78.6 / 78.1 / 71.6 | 90.8 / 79.1 / 78.4 / 70.7 | 91.3 / 79.6 / 79.4 / 75.7 |
 | precision (LSB, estimate from .noise), noise (stretch row) | ≤ 0.2 | 0.089 | 0.079 | 0.110 |
 | precharge buffer phase margin (deg), vbuf, least of four states | ≥ 55 | 70.4 | 74.7 | 65.3 |
 | stretch factor under mismatch, 3 sigma of 20 (stretch row) | 31.68 to 32.32 | 31.607 to 32.244 | | |
 | up/down mismatch (%), 3 sigma of 30 (stretch row) | ±1 | -0.89 to 0.42 | | |
-| noise on vbn (uV), noise | printed | 16.7 | | |
 
-The windows are padded in the logic by half a period, the up steering cascode has four fingers with a bias that gives it room near cf = vchg, and the twins are make-before-break on both edges with a fixed skew (doc/failures/window_charge_up_cascode.md). Back windows from 0 to 4 ns that do not overlap the front window now read within -0.18 to +0.36 LSB of one plane, against -1.42 to +0.58 before, and the stretch factor's spread over the locked corners fell from 0.46 to 0.13. Windows that overlap, as in the calibration, the offset conversion and every interval below two periods, still read 0.5 to 1.2 LSB short, half of it from the wiring of idn (doc/failures/window_charge_overlap.md). That is why the conversion error reads -2 to -1 at tt, which misses the specification's ±1 at the typical corner: the main bench now converts a stop inside the front window's padding (8.5 ns, -2), a stop 0.75 ns after the front window (-1) and a stop 0.1 ns before a clock edge (-1). The row, the window row, the history row at ss_cold, the stretch factor's mismatch band (31.607 at its low end) and the crossings' misses (doc/crossings.md) stand in signoff/pending with their figures and attempts.
+The logic rows have no corner. The logic bench against the model with its design values checked 11,018 conversions (65,732 checks) with no failure, the longest valid interval being 1,007.875 ns, and its codes lay within -0.76 and +0.75 LSB of the expected code. The Icarus reset test passed 7,824 checks with no unknown output. The OpenROAD flow closed tdc_logic at a 4.0 ns clock with +0.144 ns of setup slack and +0.062 ns of hold slack over the slow and fast corners with a 5 % derate, and routed it with no violation. The planted faults: the quarter Miller capacitor fails the precharge buffer's phase margin and the dropped borrowed period fails the logic bench (its stored offset reads 32 high). The down source of seven units moves the model's DNL to +0.90 LSB at tt and +0.71 at ss_cold, but at ff_hot the stretch deck stops, so signoff does not count it as caught (signoff/pending, tdc:faults:down_source_7_units). In the ideal model a down current of 7/8 gives a stretch factor of 28 but no missing code: the count then carries an offset of (1 - 7/8) Tff, which a start at a random phase spreads evenly over the codes (tests/test_model.py). On the extracted core the fault's DNL comes through the windows' measured charge, whose gain rises to 18 %.
+
+The model's conversion error follows the windows' charge. A single conversion keeps the split error of the 4.4 % window gain, and the calibration, whose stop falls inside the front fine time, leaves cf 0.79 LSB low at tt. A random start averages both away, so the specification's DNL and INL hold with margin, while a start tied to the clock shows the INL sawtooth of about 1.2 LSB.
+
+The windows are padded in the logic by half a period, the up steering cascode has four fingers with a bias that gives it room near cf = vchg, and the twins are make-before-break on both edges with a fixed skew (doc/failures/window_charge_up_cascode.md). The window deck's 15 cases with separate windows lie within -0.10 and +0.12 LSB of their plane at the three corners. What remains is the window gain and the overlapping windows, as the calibration, the offset conversion and every interval below two periods make them (doc/failures/window_charge_overlap.md). That is why the main bench's conversion error reads -2 to -1 at tt, which misses the specification's ±1 at the typical corner. Those rows, the history row at ss_cold, the stretch factor's mismatch band (31.607 at its low end) and the crossings' misses (doc/crossings.md) stand in signoff/pending with their figures and attempts.
 
 The idle supply power of each block at tt, from the bias bench's operating point with the extracted core (run bias8_tt by hand), is given in the table below. The main bench's 0.330 mW is the average over its seven conversions and includes the 12 uW of the reference current and the switching of the core's window drivers and comparator latch.
 
@@ -116,7 +129,7 @@ The idle supply power of each block at tt, from the bias bench's operating point
 
 The four line buffers take 128 uW together at tt, within the plan's 150 uW. The logic waits 384 periods (1.54 us) after reset before it calibrates, 24 % more than the slowest vbn settling measured at the locked corners and crossings (1.24 us at ff_hot_low), and no less than the 1.5 us that the settle row allows. The main bench releases reset when the supplies reach their final values.
 
-The `.ci/run` of commit 433d431 on a clean clone with an empty HOME took 25 minutes 18 seconds of wall time on 8 cores and 174.8 CPU-minutes (user and system time of the run and all its simulations, from bash's `time`), with the two configurations side by side. It meets the plan's 40 minutes on 8 cores and 200 CPU-minutes; the window bench added about 25 CPU-minutes. A second clean-clone run, of commit a197f9c, which changed only documents and the pending list, gave the same values.csv in 24 minutes 33 seconds and 166.4 CPU-minutes, and exited 0. The last lines were SIGNOFF OPEN for signoff/tdc.toml (every failing item on the pending list) and SIGNOFF PASS for signoff/tdc_core.toml, where the drawn core passes DRC and LVS, its stretch factor is judged and the planted open Cst unit is caught. The model, the logic bench, the reset test, the OpenROAD flow, the datasheet and the two-channel version are not built yet. Every open item is listed in signoff/pending.
+The `.ci/run` of commit 6feb813 on a clean clone with an empty HOME took 37 minutes 47 seconds of wall time on 8 cores and 215.8 CPU-minutes (user and system time of the run and all its simulations, from bash's `time`), with the two configurations side by side, over the plan's 200 CPU-minutes (signoff/pending, ci_runtime). The spec stage of signoff/tdc.toml took 1,417 s and its faults stage 817 s. It exited 1, because the down-source fault was not counted as caught, which the pending list now holds; the commit after it changes the model bench only in how it takes the offset when some start phases discard the shortest interval, which no run of the design as built meets. signoff/tdc_core.toml ended SIGNOFF PASS: the drawn core passes DRC and LVS, its stretch factor is judged and the planted open Cst unit is caught. The datasheet and the two-channel version are not built yet. Every open item is listed in signoff/pending.
 
 ## 4 Files
 
