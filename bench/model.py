@@ -197,9 +197,9 @@ def tables(plane):
 # ----------------------------------------------------------------------------
 
 def write_params(path, plane, table_list, ramp_slope, ramp_v0, comp, noise_v,
-                 flop_setup, seed, front_scale=1.0):
+                 flop_setup, seed):
     lines = ["# model parameters written by bench/model.py",
-             f"front_slope {plane['a'] * front_scale:.9g}",
+             f"front_slope {plane['a']:.9g}",
              f"back_slope  {plane['b']:.9g}",
              f"plane_v0    {plane['v0']:.9g}",
              f"ramp_slope  {ramp_slope:.9g}",
@@ -236,7 +236,11 @@ def run_model(params, stimulus, results, quiet_noise=False):
     proc = subprocess.run(args, capture_output=True, text=True)
     if proc.returncode != 0:
         raise BenchError(f"model run {Path(stimulus).name} failed: {proc.stdout[-400:]} {proc.stderr[-400:]}")
-    return read_results(results)
+    rows, offset = read_results(results)
+    expected = len(Path(stimulus).read_text().splitlines())
+    if len(rows) != expected:
+        raise BenchError(f"model run {Path(stimulus).name}: {len(rows)} results for {expected} conversions")
+    return rows, offset
 
 
 def write_stimulus(path, phases, intervals):
@@ -254,7 +258,10 @@ def read_results(path):
         fields = line.split()
         if len(fields) != 6:
             raise BenchError(f"{path}: garbled line: {line}")
-        rows.append([float(f) for f in fields])
+        try:
+            rows.append([float(f) for f in fields])
+        except ValueError:
+            raise BenchError(f"{path}: garbled line: {line}")
     if offset is None or not rows:
         raise BenchError(f"{path}: no results")
     return np.array(rows), offset

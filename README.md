@@ -76,7 +76,7 @@ The commands are listed below.
 
 ## 3 Results
 
-The figures below come from the `.ci/run` of commit 6feb813 on a clean clone with an empty HOME (values.csv of `signoff run signoff/tdc.toml`, and the model bench's own log for the figures that no row judges), with the drawn core extracted (capacitance only) in every bench that holds it. tdc_bias and tdc_vbuf are not drawn, so signoff's table reads "on the schematic" for every row. The Tff shift and the noise on vbn, which no row judges, come from by-hand runs of earlier sources (runs st8 and noise8). Figures of the model are marked "model"; the window figures come from the model bench's window deck on transistors.
+The figures below come from the `.ci/run` of commit 1eb5d8f on a clean clone with an empty HOME (values.csv of `signoff run signoff/tdc.toml`, and the model bench's own log for the figures that no row judges), with the drawn core extracted (capacitance only) in every bench that holds it. tdc_bias and tdc_vbuf are not drawn, so signoff's table reads "on the schematic" for every row. The Tff shift and the noise on vbn, which no row judges, come from by-hand runs of earlier sources (runs st8 and noise8). Figures of the model are marked "model"; the window figures come from the model bench's window deck on transistors.
 
 The benches simulate Magic's netlist of the core with its parallel fingers merged (layout/merge_fingers.py, run by `make extracted`): fingers on the same four nets with the same width and length become one device with m, and dummies with every terminal on one net are dropped. A finger that Magic gives no source area (as=0) takes the junctions that the kit's MOS subcircuit would compute for it, so the merged netlist is the same circuit as Magic's netlist as the kit reads it (signoff/pending, pex_zero_source_area). The merge halves each run; PSP's own finger count is not used, because it gave two 2 um fingers 13 % less gate capacitance than the same fingers as two devices.
 
@@ -129,7 +129,7 @@ The idle supply power of each block at tt, from the bias bench's operating point
 
 The four line buffers take 128 uW together at tt, within the plan's 150 uW. The logic waits 384 periods (1.54 us) after reset before it calibrates, 24 % more than the slowest vbn settling measured at the locked corners and crossings (1.24 us at ff_hot_low), and no less than the 1.5 us that the settle row allows. The main bench releases reset when the supplies reach their final values.
 
-The `.ci/run` of commit 6feb813 on a clean clone with an empty HOME took 37 minutes 47 seconds of wall time on 8 cores and 215.8 CPU-minutes (user and system time of the run and all its simulations, from bash's `time`), with the two configurations side by side, over the plan's 200 CPU-minutes (signoff/pending, ci_runtime). The spec stage of signoff/tdc.toml took 1,417 s and its faults stage 817 s. It exited 1, because the down-source fault was not counted as caught, which the pending list now holds; the commit after it changes the model bench only in how it takes the offset when some start phases discard the shortest interval, which no run of the design as built meets. signoff/tdc_core.toml ended SIGNOFF PASS: the drawn core passes DRC and LVS, its stretch factor is judged and the planted open Cst unit is caught. The datasheet and the two-channel version are not built yet. Every open item is listed in signoff/pending.
+The `.ci/run` of commit 1eb5d8f on a clean clone with an empty HOME exited 0 in 42 minutes 56 seconds of wall time on 8 cores and 254.0 CPU-minutes (user and system time of the run and all its simulations, from bash's `time`), with the two configurations side by side. That is over the plan's 40 minutes and 200 CPU-minutes (signoff/pending, ci_runtime). The spec stage of signoff/tdc.toml took 1,690 s and its faults stage 846 s, most of it the down-source fault's three model-bench runs. The last lines were SIGNOFF OPEN for signoff/tdc.toml, with every failing item on the pending list, and SIGNOFF PASS for signoff/tdc_core.toml, where the drawn core passes DRC and LVS, its stretch factor is judged and the planted open Cst unit is caught. An earlier run, of 6feb813, gave the same values.csv and exited 1, because the down-source fault was not yet on the pending list. The datasheet and the two-channel version are not built yet. Every open item is listed in signoff/pending.
 
 ## 4 Files
 
