@@ -129,7 +129,7 @@ The idle supply power of each block at tt, from the bias bench's operating point
 
 The four line buffers take 128 uW together at tt, within the plan's 150 uW. The logic waits 384 periods (1.54 us) after reset before it calibrates, 24 % more than the slowest vbn settling measured at the locked corners and crossings (1.24 us at ff_hot_low), and no less than the 1.5 us that the settle row allows. The main bench releases reset when the supplies reach their final values.
 
-The `.ci/run` of commit 1eb5d8f on a clean clone with an empty HOME exited 0 in 42 minutes 56 seconds of wall time on 8 cores and 254.0 CPU-minutes (user and system time of the run and all its simulations, from bash's `time`), with the two configurations side by side. That is over the plan's 40 minutes and 200 CPU-minutes (signoff/pending, ci_runtime). The spec stage of signoff/tdc.toml took 1,690 s and its faults stage 846 s, most of it the down-source fault's three model-bench runs. The last lines were SIGNOFF OPEN for signoff/tdc.toml, with every failing item on the pending list, and SIGNOFF PASS for signoff/tdc_core.toml, where the drawn core passes DRC and LVS, its stretch factor is judged and the planted open Cst unit is caught. An earlier run, of 6feb813, gave the same values.csv and exited 1, because the down-source fault was not yet on the pending list. The datasheet and the two-channel version are not built yet. Every open item is listed in signoff/pending.
+The `.ci/run` of commit 1eb5d8f on a clean clone with an empty HOME exited 0 in 42 minutes 56 seconds of wall time on 8 cores and 254.0 CPU-minutes (user and system time of the run and all its simulations, from bash's `time`), with the two configurations side by side. That is over the plan's 40 minutes and 200 CPU-minutes (signoff/pending, ci_runtime). The spec stage of signoff/tdc.toml took 1,690 s and its faults stage 846 s, most of it the down-source fault's three model-bench runs. The last lines were SIGNOFF OPEN for signoff/tdc.toml, with every failing item on the pending list, and SIGNOFF PASS for signoff/tdc_core.toml, where the drawn core passes DRC and LVS, its stretch factor is judged and the planted open Cst unit is caught. An earlier run, of 6feb813, gave the same values.csv and exited 1, because the down-source fault was not yet on the pending list. A later run, of c7e069e, which checks the model's result count and changes only documents besides, exited 0 with the same verdicts in 44 minutes 1 second and 255.2 CPU-minutes. The datasheet and the two-channel version are not built yet. Every open item is listed in signoff/pending.
 
 ## 4 Files
 
