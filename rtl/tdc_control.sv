@@ -59,9 +59,9 @@ module tdc_control #(
 
   // The latch decides after each falling edge, and the stretch window opens
   // on one. Both are taken into rising-edge flops before the counter and the
-  // sequencer use them, which leaves those a whole period at 250 MHz. Every
-  // count and the end of every stretch move by one period alike, and the
-  // calibration takes the extra count off.
+  // sequencer use them, which leaves those a whole period at 250 MHz. Each
+  // stretch then loses its first count and gains one at its end, so the
+  // count is unchanged and the stretch window closes one period later.
   logic st_q, cmp_q;
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
