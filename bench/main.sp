@@ -1,6 +1,6 @@
-* main.sp   whole TDC from power-up through seven conversions
+* main.sp   whole TDC from power-up through eight conversions
 * ----------------------------------------------------------------------------
-* main.sp   whole TDC from power-up through seven conversions
+* main.sp   whole TDC from power-up through eight conversions
 * ----------------------------------------------------------------------------
 * Supplies and reference ramp from zero over 1 us, and reset is released when
 * they reach their final values, before the bias settles. The logic holds
@@ -23,6 +23,7 @@
 .param s5   = 320n
 .param s6   = 320n
 .param s7   = 560n
+.param s8   = 320n
 .param b1   = {trst + 2.2u}
 .param b2   = {b1 + s1}
 .param b3   = {b2 + s2}
@@ -30,7 +31,8 @@
 .param b5   = {b4 + s4}
 .param b6   = {b5 + s5}
 .param b7   = {b6 + s6}
-.param tend = {b7 + s7}
+.param b8   = {b7 + s7}
+.param tend = {b8 + s8}
 
 * ---- intervals ----------------------------------------------------------------
 * The clock rises on every multiple of the period, each b(k) among them. The
@@ -39,9 +41,10 @@
 * plus one LSB (offset); 8.5 ns, whose stop falls inside the front window's
 * padding, 0.75 ns after the rising edge that ends its fine time; 63.625 ns
 * with a residual of 7.625 ns; 2.5 ns inside a period; 3.875 ns across an
-* edge; 7.75 ns, whose stop comes 0.75 ns after the front window closes; and
+* edge; 7.75 ns, whose stop comes 0.75 ns after the front window closes;
 * 252.125 ns, whose stop comes 0.1 ns before a rising edge, so that its back
-* fine time is 0.1 ns.
+* fine time is 0.1 ns; and 3.9375 ns, half an LSB short of a period, which
+* lies in the lower part of the bin that the calibration gives code 32.
 .param ph1 = 1.0n     d1 = 4.125n
 .param ph2 = 0.25n    d2 = 8.5n
 .param ph3 = 0.125n   d3 = 63.625n
@@ -49,6 +52,7 @@
 .param ph5 = 2.0n     d5 = 3.875n
 .param ph6 = 3.0n     d6 = 7.75n
 .param ph7 = 3.775n   d7 = 252.125n
+.param ph8 = 1.0n     d8 = 3.9375n
 
 * ---- supplies and reference ----------------------------------------------------
 vdda    vdda 0 pwl(0 0 1u {vdd})
@@ -70,7 +74,8 @@ vstart  starts 0 pwl(0 0
 + {b4+ph4} 0 {b4+ph4+tr} {vddd} {b4+ph4+1n} {vddd} {b4+ph4+1n+tr} 0
 + {b5+ph5} 0 {b5+ph5+tr} {vddd} {b5+ph5+2n} {vddd} {b5+ph5+2n+tr} 0
 + {b6+ph6} 0 {b6+ph6+tr} {vddd} {b6+ph6+2n} {vddd} {b6+ph6+2n+tr} 0
-+ {b7+ph7} 0 {b7+ph7+tr} {vddd} {b7+ph7+2n} {vddd} {b7+ph7+2n+tr} 0)
++ {b7+ph7} 0 {b7+ph7+tr} {vddd} {b7+ph7+2n} {vddd} {b7+ph7+2n+tr} 0
++ {b8+ph8} 0 {b8+ph8+tr} {vddd} {b8+ph8+1n} {vddd} {b8+ph8+1n+tr} 0)
 rstart  starts start 50
 vstop   stops 0 pwl(0 0
 + {b1+ph1+d1} 0 {b1+ph1+d1+tr} {vddd} {b1+ph1+d1+2n} {vddd} {b1+ph1+d1+2n+tr} 0
@@ -79,7 +84,8 @@ vstop   stops 0 pwl(0 0
 + {b4+ph4+d4} 0 {b4+ph4+d4+tr} {vddd} {b4+ph4+d4+1n} {vddd} {b4+ph4+d4+1n+tr} 0
 + {b5+ph5+d5} 0 {b5+ph5+d5+tr} {vddd} {b5+ph5+d5+2n} {vddd} {b5+ph5+d5+2n+tr} 0
 + {b6+ph6+d6} 0 {b6+ph6+d6+tr} {vddd} {b6+ph6+d6+2n} {vddd} {b6+ph6+d6+2n+tr} 0
-+ {b7+ph7+d7} 0 {b7+ph7+d7+tr} {vddd} {b7+ph7+d7+2n} {vddd} {b7+ph7+d7+2n+tr} 0)
++ {b7+ph7+d7} 0 {b7+ph7+d7+tr} {vddd} {b7+ph7+d7+2n} {vddd} {b7+ph7+d7+2n+tr} 0
++ {b8+ph8+d8} 0 {b8+ph8+d8+tr} {vddd} {b8+ph8+d8+1n} {vddd} {b8+ph8+d8+1n+tr} 0)
 rstop   stops stop 50
 
 * ---- TDC ------------------------------------------------------------------------
@@ -114,6 +120,7 @@ clr  ready 0 5f
 .csparam b5 = {b5}
 .csparam b6 = {b6}
 .csparam b7 = {b7}
+.csparam b8 = {b8}
 .csparam tend = {tend}
 .csparam vh = {0.5*vddd}
 .csparam p1 = {b1+ph1+d1}
@@ -123,6 +130,7 @@ clr  ready 0 5f
 .csparam p5 = {b5+ph5+d5}
 .csparam p6 = {b6+ph6+d6}
 .csparam p7 = {b7+ph7+d7}
+.csparam p8 = {b8+ph8+d8}
 
 .control
 set num_threads=1
@@ -159,9 +167,13 @@ meas tran discard5 find dis at=$&t
 let t = b7 - 20n
 meas tran code6 find code at=$&t
 meas tran valid6 find ok at=$&t
-let t = tend - 20n
+let t = b8 - 20n
 meas tran code7 find code at=$&t
 meas tran valid7 find ok at=$&t
+let t = tend - 20n
+meas tran code8 find code at=$&t
+meas tran valid8 find ok at=$&t
+meas tran discard8 find dis at=$&t
 
 * ---- ready after each stop ----------------------------------------------------------
 meas tran r1 when v(ready)=$&vh rise=1 from=$&p1
@@ -171,6 +183,7 @@ meas tran r4 when v(ready)=$&vh rise=1 from=$&p4
 meas tran r5 when v(ready)=$&vh rise=1 from=$&p5
 meas tran r6 when v(ready)=$&vh rise=1 from=$&p6
 meas tran r7 when v(ready)=$&vh rise=1 from=$&p7
+meas tran r8 when v(ready)=$&vh rise=1 from=$&p8
 
 * ---- analog supply power over the conversions -----------------------------------------
 let pa = -v(vdda)*i(vdda)
@@ -187,6 +200,7 @@ let err6 = (code6 - 62 - offset)*valid6 + 9999*(1 - valid6)
 let err7 = (code7 - 2017 - offset)*valid7 + 9999*(1 - valid7)
 let dok4 = discard4*(1 - valid4)
 let dok5 = discard5*(1 - valid5)
+let dok8 = discard8*(1 - valid8)
 let rd1 = (r1 - p1)*1e9
 let rd2 = (r2 - p2)*1e9
 let rd3 = (r3 - p3)*1e9
@@ -194,6 +208,7 @@ let rd4 = (r4 - p4)*1e9
 let rd5 = (r5 - p5)*1e9
 let rd6 = (r6 - p6)*1e9
 let rd7 = (r7 - p7)*1e9
+let rd8 = (r8 - p8)*1e9
 let pmw = pavg*1e3
 echo "offset_lsb = $&offset"
 echo "error_lsb = $&err2"
@@ -202,6 +217,7 @@ echo "error_lsb = $&err6"
 echo "error_lsb = $&err7"
 echo "discard_ok = $&dok4"
 echo "discard_ok = $&dok5"
+echo "discard_ok = $&dok8"
 echo "ready_ns = $&rd1"
 echo "ready_ns = $&rd2"
 echo "ready_ns = $&rd3"
@@ -209,6 +225,8 @@ echo "ready_ns = $&rd4"
 echo "ready_ns = $&rd5"
 echo "ready_ns = $&rd6"
 echo "ready_ns = $&rd7"
+echo "ready_ns = $&rd8"
 echo "power_mw = $&pmw"
+echo "conversion 8: code $&code8, valid $&valid8, discard $&discard8"
 .endc
 .end

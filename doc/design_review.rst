@@ -180,8 +180,9 @@ runs at tt, ss_cold and ff_hot; "record" marks a make target outside CI.
 ====================
 
 The cases below were raised after the plan's review: case 16 by reading the
-plan, checked against the circuit as built, and cases 17 to 19 by
-measurements of the built core (doc/failures holds a note on each).
+plan, checked against the circuit as built, cases 17 to 19 by
+measurements of the built core, and case 30 by a conversion half an LSB
+short of a period (doc/failures holds a note on each).
 
 .. list-table::
    :header-rows: 1
@@ -247,6 +248,12 @@ measurements of the built core (doc/failures holds a note on each).
      - CI: the history bench at every corner (precharge_history row), and
        the stretch bench, which precharges the least the logic gives,
        112 ns.
+   * - 30
+     - 3.9375 ns read valid code 32 at ss_cold, because the calibration
+       gives one period code 32 and only lower codes were discarded.
+     - serious
+     - Code 32 is discarded too.
+     - CI: main bench at every corner, logic bench.
 
 4. Review of the changes after the drawn core
 =============================================

@@ -17,7 +17,11 @@ module tdc_combine (
   output logic        discard,
   output logic        overrange
 );
-  localparam logic signed [15:0] CODE_MIN = 16'sd32;
+  // The calibration gives its own interval of exactly one period code 32, so
+  // that code's bin reaches up to one LSB below the period. Code 32 is
+  // therefore dropped with every code below it, which discards every interval
+  // shorter than a period at the cost of some intervals just longer.
+  localparam logic signed [15:0] CODE_MIN = 16'sd33;
   localparam logic signed [15:0] CODE_MAX = 16'sd8191;
 
   logic signed [15:0] raw, out, kdiff;

@@ -9,7 +9,7 @@ module tb_logic_bench;
   localparam longint  PERIOD_FS  = 4_000_000;
   localparam longint  LSB_FS     = 125_000;
   localparam int      NMAX       = 252;         // N that ends a conversion overrange
-  localparam int      CODE_MIN   = 32;
+  localparam int      CODE_MIN   = 33;          // least code emitted
   localparam real     TOLERANCE  = 1.0;         // LSB, code against the expected code
   localparam real     READY_NS   = 440.0;       // ready after the stop
   localparam int      CAL_CYCLES = 200;         // a calibration request, to ready
@@ -148,9 +148,9 @@ module tb_logic_bench;
 
   // Result of a conversion from a start phase_fs after a rising edge and a
   // stop interval_fs later (none if interval_fs is 0). The rising edge after
-  // the stop ends the count, so N follows from the times alone. A conversion
-  // within one LSB of a period may read either way, but a valid code must
-  // still be 32 or more.
+  // the stop ends the count, so N follows from the times alone. Every
+  // interval shorter than a period must be discarded, and one less than an
+  // LSB longer may be.
   //
   // The latch rounds every decision up to the next falling edge, and the
   // calibration's count has rounded off k_model less k_real of the model's
@@ -175,7 +175,7 @@ module tb_logic_bench;
 
     want_overrange = (n >= NMAX);
     may_discard    = !want_overrange && interval_fs < PERIOD_FS + LSB_FS;
-    want_discard   = !want_overrange && (n == 0 || interval_fs <= PERIOD_FS - LSB_FS);
+    want_discard   = !want_overrange && (n == 0 || interval_fs < PERIOD_FS);
     want_valid     = !want_overrange && !may_discard;
 
     if (want_overrange)
@@ -270,6 +270,15 @@ module tb_logic_bench;
     convert(1_000_000, 60_000_000, "60 ns");
     convert(1_000_000, 1_000_000_000, "1000 ns");
     convert(1_000_000, 1_008_000_000, "1008 ns");
+
+    // Inside the last LSB below a period, at start phases across the period
+    for (k = 0; k < 16; k++) begin
+      phase_fs = 125_000 + k * 250_000;
+      convert(phase_fs, PERIOD_FS - LSB_FS / 2,
+              $sformatf("T - 1/2 LSB, phase %.4f ns", phase_fs * 1.0e-6));
+      convert(phase_fs, PERIOD_FS - LSB_FS / 8,
+              $sformatf("T - 1/8 LSB, phase %.4f ns", phase_fs * 1.0e-6));
+    end
 
     // One LSB either side of every period, with the stop clear of the
     // clock edges and with it straddling them

@@ -166,7 +166,9 @@ module tb_tdc_logic;
     conv(3000, T - 125, 1);         expect_discard("T - 125 ps across an edge", 480);
     conv(500, 2000, 1);             expect_discard("2 ns inside a period", 480);
     conv(2100, 1000000, 1);         expect_code("1 us", 8000);
-    conv(3900, 4000, 1);            expect_code("1 T, start late in the period", 32);
+    conv(3900, 4000, 1);            expect_discard("1 T, code 32, start late in the period", 8000);
+    conv(500, T - 62, 1);           expect_discard("T - 62 ps, inside the last LSB", 8000);
+    conv(3900, T - 8, 1);           expect_discard("T - 8 ps, start late in the period", 8000);
     conv(125, 2 * T - 250, 1);      expect_code("2 T - 250 ps, largest F", 62);
 
     // Start while busy is ignored (second start well clear of clock edges).

@@ -19,7 +19,7 @@ A coarse counter counts whole clock periods, and one stretcher measures the frac
 
 ## 1 Design
 
-The front fine time, from the start edge to the second clock edge after it, discharges Cf (500 fF) at I_dn (18.75 uA). The back fine time, from the stop edge to the next clock edge, recharges it at I_up. The logic closes each window on the falling clock edge after the rising edge that ends its fine time, so both windows are padded by half a period and none is a runt, and the stretch window opens on that same falling edge. Cst (2 pF) then runs down from Vchg at I_st (I_dn / 8) until the comparator finds it below Cf, while the clock counts the ramp. The stretch factor is (Cst / Cf)(I_dn / I_st) = 32, so one count of the ramp is one LSB. The logic forms the code 32 (N - 1) + F less the offset K that a calibration conversion after reset stores, and discards intervals shorter than a period.
+The front fine time, from the start edge to the second clock edge after it, discharges Cf (500 fF) at I_dn (18.75 uA). The back fine time, from the stop edge to the next clock edge, recharges it at I_up. The logic closes each window on the falling clock edge after the rising edge that ends its fine time, so both windows are padded by half a period and none is a runt, and the stretch window opens on that same falling edge. Cst (2 pF) then runs down from Vchg at I_st (I_dn / 8) until the comparator finds it below Cf, while the clock counts the ramp. The stretch factor is (Cst / Cf)(I_dn / I_st) = 32, so one count of the ramp is one LSB. The logic forms the code 32 (N - 1) + F less the offset K that a calibration conversion after reset stores, and discards intervals shorter than a period. The calibration gives its own interval of exactly one period code 32, so that code's bin reaches up to one LSB below the period, and the logic discards code 32 with every code below it. The least code emitted is therefore 33, and some intervals just longer than a period are discarded as well (section 3).
 
 The blocks are listed below. Each analog block is one hand-written SPICE subcircuit in analog/, and the logic is SystemVerilog in rtl/, co-simulated in ngspice through d_cosim and Verilator.
 
@@ -51,7 +51,7 @@ The model bench (`model`, a command bench) runs five decks at its corner through
 
 The grid is chosen so that one code's width carries at most 0.05 LSB rms of counting noise, from the grid's quantisation of its two ends and the noise's random codes near them, and the bench prints that figure (counting_noise_lsb). The DNL is each code's hits over the mean less one, over the codes eight or more inside the range that the sweep covers. The INL is taken at each code's centre against the end-point line, the line through the first and last transitions of those codes. The window deck also gives the window gain (b / a - 1) and every case's deviation from the plane, judged by the window rows.
 
-The logic bench (`logic`) checks tdc_logic against the model with its design values (model/nominal.params) over directed intervals at every period edge and one LSB either side, 60, 1,000 and 1,008 ns, a missing stop, a start while busy, a stop without a start and cal while idle and while converting, and 10,000 fixed-seed random intervals up to 1.05 us. The reset test (`reset`, Icarus) starts from unknown flops and fails on any unknown output after reset is released at power-up, during a conversion and during a calibration. The flow (`flow`) runs OpenROAD-flow-scripts on tdc_logic at 4 ns with the slow and fast corners and a 5 % derate.
+The logic bench (`logic`) checks tdc_logic against the model with its design values (model/nominal.params) over directed intervals at every period edge and one LSB either side, one half and one eighth of an LSB below the period at 16 start phases, 60, 1,000 and 1,008 ns, a missing stop, a start while busy, a stop without a start and cal while idle and while converting, and 10,000 fixed-seed random intervals up to 1.05 us. The reset test (`reset`, Icarus) starts from unknown flops and fails on any unknown output after reset is released at power-up, during a conversion and during a calibration. The flow (`flow`) runs OpenROAD-flow-scripts on tdc_logic at 4 ns with the slow and fast corners and a 5 % derate.
 
 ## 2 Building and testing
 
@@ -110,6 +110,8 @@ The benches simulate Magic's netlist of the core with its parallel fingers merge
 | up/down mismatch (%), 3 sigma of 30 (stretch row) | ±1 | -0.89 to 0.42 | | |
 
 The logic rows have no corner. The logic bench against the model with its design values checked 11,018 conversions (65,732 checks) with no failure, the longest valid interval being 1,007.875 ns, and its codes lay within -0.76 and +0.75 LSB of the expected code. The Icarus reset test passed 7,824 checks with no unknown output. The OpenROAD flow closed tdc_logic at a 4.0 ns clock with +0.144 ns of setup slack and +0.062 ns of hold slack over the slow and fast corners with a 5 % derate, and routed it with no violation. The planted faults: the quarter Miller capacitor fails the precharge buffer's phase margin and the dropped borrowed period fails the logic bench (its stored offset reads 32 high). The down source of seven units moves the model's DNL to +0.90 LSB at tt and +0.71 at ss_cold, but at ff_hot the stretch deck stops, so signoff does not count it as caught (signoff/pending, tdc:faults:down_source_7_units). In the ideal model a down current of 7/8 gives a stretch factor of 28 but no missing code: the count then carries an offset of (1 - 7/8) Tff, which a start at a random phase spreads evenly over the codes (tests/test_model.py). On the extracted core the fault's DNL comes through the windows' measured charge, whose gain rises to 18 %.
+
+Because code 32 is discarded, some intervals just longer than a period are discarded as well. The model with each corner's parameters from the model bench was run by hand with its noise on over intervals from 3.5 to 4.5 ns in steps of 1/128 ns at 64 start phases (runs near_tt, near_ss_cold and near_ff_hot). No interval shorter than a period gave a code. Every interval up to 4.008 ns (tt), 4.031 ns (ss_cold) and 4.031 ns (ff_hot) was discarded at every start phase, and some up to 4.063, 4.086 and 4.125 ns. A stop inside the window-ending flop's setup band is taken a period late and reads about 1.4 LSB low, and with such a stop intervals up to 4.219, 4.227 and 4.281 ns were discarded. The offset interval of one period plus one LSB (4.125 ns) therefore gives no code at a few start phases, which the model bench allows for when it takes its offset.
 
 The model's conversion error follows the windows' charge. A single conversion keeps the split error of the 4.4 % window gain, and the calibration, whose stop falls inside the front fine time, leaves cf 0.79 LSB low at tt. A random start averages both away, so the specification's DNL and INL hold with margin, while a start tied to the clock shows the INL sawtooth of about 1.2 LSB.
 
