@@ -304,6 +304,16 @@ def grid_step(noise_lsb, target=COUNTING_TARGET):
     raise BenchError(f"noise of {noise_lsb} LSB needs a finer grid than 1/128 LSB")
 
 
+def shortest_offset(intervals, results):
+    """Offset at the shortest interval of a sweep that gave a valid code:
+    its code less the interval in LSB."""
+    valid = np.flatnonzero(results[:, 1] == 1)
+    if valid.size == 0:
+        raise BenchError("no interval of the sweep gave a valid code")
+    j = valid[0]
+    return results[j, 0] - intervals[j] / LSB
+
+
 def conversion_error(intervals, results, offset):
     """Code less the interval in LSB and the offset, valid codes only."""
     valid = results[:, 1] == 1
@@ -401,14 +411,13 @@ def evaluate(logs, folder, seed):
     emit("noise_lsb", noise_lsb)
 
     # ---- conversion error, noise off, after the offset at the shortest interval ----------------
+    # Code 32 is discarded, so a converter whose error near a period is low
+    # enough gives the shortest interval no code at some start phases. Its
+    # offset is then taken at the shortest interval, or from the phases,
+    # that gave a code, and every whole LSB that gave no code is counted.
     res, _ = out["error_tied"]
-    if res[0, 1] != 1:
-        raise BenchError("the shortest accepted interval gave no valid code (start tied)")
-    offset_tied = res[0, 0] - SHORTEST / LSB
+    offset_tied = shortest_offset(error_t, res)
     err_tied = conversion_error(error_t, res, offset_tied)
-    # A converter that discards the shortest interval at some start phases
-    # takes its offset from the phases that gave a code, and every whole
-    # LSB that gave no code is counted.
     res, _ = out["error_random"]
     first = res[:16]
     if not (first[:, 1] == 1).any():

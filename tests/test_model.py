@@ -140,6 +140,19 @@ def test_conversion_error_and_slope():
     assert mb.fit_slope([5.0, 2.5, 0.5], [160.0, 80.0, 16.0]) == pytest.approx(32.0)
 
 
+def test_shortest_offset():
+    t = np.array([4.125, 4.25, 4.375])
+    results = np.array([[33, 1, 0, 0, 0, 0], [34, 1, 0, 0, 0, 0], [36, 1, 0, 0, 0, 0]], float)
+    assert mb.shortest_offset(t, results) == 0.0
+    results[0, 1], results[0, 2] = 0, 1
+    assert mb.shortest_offset(t, results) == 0.0
+    results[1, 0] = 36
+    assert mb.shortest_offset(t, results) == 2.0
+    results[1:, 1] = 0
+    with pytest.raises(mb.BenchError):
+        mb.shortest_offset(t, results)
+
+
 # ---- the model with the logic ---------------------------------------------------------
 
 def run(tmp_path, params, phases, intervals, quiet=True):
