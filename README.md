@@ -76,7 +76,7 @@ The commands are listed below.
 
 ## 3 Results
 
-The figures below come from the `.ci/run` of commit 1eb5d8f on a clean clone with an empty HOME (values.csv of `signoff run signoff/tdc.toml`, and the model bench's own log for the figures that no row judges), with the drawn core extracted (capacitance only) in every bench that holds it. tdc_bias and tdc_vbuf are not drawn, so signoff's table reads "on the schematic" for every row. The Tff shift and the noise on vbn, which no row judges, come from by-hand runs of earlier sources (runs st8 and noise8). Figures of the model are marked "model"; the window figures come from the model bench's window deck on transistors.
+The figures below come from the `.ci/run` of commit 634d789 on a clean clone with an empty HOME (values.csv of `signoff run signoff/tdc.toml`, and the model bench's own log for the figures that no row judges), with the drawn core extracted (capacitance only) in every bench that holds it. tdc_bias and tdc_vbuf are not drawn, so signoff's table reads "on the schematic" for every row. The Tff shift and the noise on vbn, which no row judges, come from by-hand runs of earlier sources (runs st8 and noise8). Figures of the model are marked "model"; the window figures come from the model bench's window deck on transistors.
 
 The benches simulate Magic's netlist of the core with its parallel fingers merged (layout/merge_fingers.py, run by `make extracted`): fingers on the same four nets with the same width and length become one device with m, and dummies with every terminal on one net are dropped. A finger that Magic gives no source area (as=0) takes the junctions that the kit's MOS subcircuit would compute for it, so the merged netlist is the same circuit as Magic's netlist as the kit reads it (signoff/pending, pex_zero_source_area). The merge halves each run; PSP's own finger count is not used, because it gave two 2 um fingers 13 % less gate capacitance than the same fingers as two devices.
 
@@ -89,9 +89,9 @@ The benches simulate Magic's netlist of the core with its parallel fingers merge
 | analog power (mW), main | ≤ 0.5 at tt | 0.330 | | |
 | stretch factor, stretch | 31.68 to 32.32 | 31.936 | 31.889 | 32.019 |
 | model DNL, random start (LSB), model | ±0.5 | -0.25 to +0.21 | -0.19 to +0.17 | -0.20 to +0.19 |
-| model INL, random start (LSB), model | ±1 | -0.08 to +0.71 | -0.09 to +0.56 | -0.12 to +0.65 |
+| model INL, random start (LSB), model | ±1 | -0.08 to +0.55 | -0.09 to +0.52 | -0.12 to +0.67 |
 | model DNL, start tied to the clock (LSB), model | printed | -0.29 to +0.81 | -0.52 to +0.77 | -0.19 to +0.62 |
-| model INL, start tied to the clock (LSB), model | printed | -0.55 to +1.23 | -0.52 to +1.18 | -0.66 to +1.19 |
+| model INL, start tied to the clock (LSB), model | printed | -0.55 to +1.17 | -0.52 to +1.20 | -0.67 to +1.14 |
 | model conversion error over the range (LSB), model | ±1 at tt, ±2 (own rows) | -2 to 0 | -2 to 0 | -3 to 0 |
 | model stretch factor, model | 31.68 to 32.32 (own row) | 31.837 | 31.824 | 31.834 |
 | model against transistor stretch factor (%), model | ±1 | -0.31 | -0.20 | -0.58 |
@@ -109,7 +109,7 @@ The benches simulate Magic's netlist of the core with its parallel fingers merge
 | stretch factor under mismatch, 3 sigma of 20 (stretch row) | 31.68 to 32.32 | 31.607 to 32.244 | | |
 | up/down mismatch (%), 3 sigma of 30 (stretch row) | ±1 | -0.89 to 0.42 | | |
 
-The logic rows have no corner. The logic bench against the model with its design values checked 11,018 conversions (65,732 checks) with no failure, the longest valid interval being 1,007.875 ns, and its codes lay within -0.76 and +0.75 LSB of the expected code. The Icarus reset test passed 7,824 checks with no unknown output. The OpenROAD flow closed tdc_logic at a 4.0 ns clock with +0.144 ns of setup slack and +0.062 ns of hold slack over the slow and fast corners with a 5 % derate, and routed it with no violation. The planted faults: the quarter Miller capacitor fails the precharge buffer's phase margin and the dropped borrowed period fails the logic bench (its stored offset reads 32 high). The down source of seven units moves the model's DNL to +0.90 LSB at tt and +0.71 at ss_cold, but at ff_hot the stretch deck stops, so signoff does not count it as caught (signoff/pending, tdc:faults:down_source_7_units). In the ideal model a down current of 7/8 gives a stretch factor of 28 but no missing code: the count then carries an offset of (1 - 7/8) Tff, which a start at a random phase spreads evenly over the codes (tests/test_model.py). On the extracted core the fault's DNL comes through the windows' measured charge, whose gain rises to 18 %.
+The logic rows have no corner. The logic bench against the model with its design values checked 11,050 conversions (65,890 checks) with no failure, the longest valid interval being 1,007.875 ns, and its codes lay within -0.71 and +0.75 LSB of the expected code. The Icarus reset test passed 7,824 checks with no unknown output. The OpenROAD flow closed tdc_logic at a 4.0 ns clock with +0.102 ns of setup slack and +0.059 ns of hold slack over the slow and fast corners with a 5 % derate, and routed it with no violation. The planted faults: the quarter Miller capacitor fails the precharge buffer's phase margin and the dropped borrowed period fails the logic bench (its stored offset reads 32 high). The down source of seven units moves the model's DNL to +0.90 LSB at tt and +0.71 at ss_cold, but at ff_hot the stretch deck stops, so signoff does not count it as caught (signoff/pending, tdc:faults:down_source_7_units). In the ideal model a down current of 7/8 gives a stretch factor of 28 but no missing code: the count then carries an offset of (1 - 7/8) Tff, which a start at a random phase spreads evenly over the codes (tests/test_model.py). On the extracted core the fault's DNL comes through the windows' measured charge, whose gain rises to 18 %.
 
 Because code 32 is discarded, some intervals just longer than a period are discarded as well. The model with each corner's parameters from the model bench was run by hand with its noise on over intervals from 3.5 to 4.5 ns in steps of 1/128 ns at 64 start phases (runs near_tt, near_ss_cold and near_ff_hot). No interval shorter than a period gave a code. Every interval up to 4.008 ns (tt), 4.031 ns (ss_cold) and 4.031 ns (ff_hot) was discarded at every start phase, and some up to 4.063, 4.086 and 4.125 ns. A stop inside the window-ending flop's setup band is taken a period late and reads about 1.4 LSB low, and with such a stop intervals up to 4.219, 4.227 and 4.281 ns were discarded. The offset interval of one period plus one LSB (4.125 ns) therefore gives no code at a few start phases, which the model bench allows for when it takes its offset.
 
@@ -117,7 +117,7 @@ The model's conversion error follows the windows' charge. A single conversion ke
 
 The windows are padded in the logic by half a period, the up steering cascode has four fingers with a bias that gives it room near cf = vchg, and the twins are make-before-break on both edges with a fixed skew (doc/failures/window_charge_up_cascode.md). The window deck's 15 cases with separate windows lie within -0.10 and +0.12 LSB of their plane at the three corners. What remains is the window gain and the overlapping windows, as the calibration, the offset conversion and every interval below two periods make them (doc/failures/window_charge_overlap.md). That is why the main bench's conversion error reads -2 to -1 at tt, which misses the specification's ±1 at the typical corner. Those rows, the history row at ss_cold, the stretch factor's mismatch band (31.607 at its low end) and the crossings' misses (doc/crossings.md) stand in signoff/pending with their figures and attempts.
 
-The idle supply power of each block at tt, from the bias bench's operating point with the extracted core (run bias8_tt by hand), is given in the table below. The main bench's 0.330 mW is the average over its seven conversions and includes the 12 uW of the reference current and the switching of the core's window drivers and comparator latch.
+The idle supply power of each block at tt, from the bias bench's operating point with the extracted core (run bias8_tt by hand), is given in the table below. The main bench's 0.330 mW is the average over its eight conversions and includes the 12 uW of the reference current and the switching of the core's window drivers and comparator latch.
 
 | Block | Idle power at tt (uW) |
 |-------|-----------------------|
@@ -131,7 +131,7 @@ The idle supply power of each block at tt, from the bias bench's operating point
 
 The four line buffers take 128 uW together at tt, within the plan's 150 uW. The logic waits 384 periods (1.54 us) after reset before it calibrates, 24 % more than the slowest vbn settling measured at the locked corners and crossings (1.24 us at ff_hot_low), and no less than the 1.5 us that the settle row allows. The main bench releases reset when the supplies reach their final values.
 
-The `.ci/run` of commit 1eb5d8f on a clean clone with an empty HOME exited 0 in 42 minutes 56 seconds of wall time on 8 cores and 254.0 CPU-minutes (user and system time of the run and all its simulations, from bash's `time`), with the two configurations side by side. That is over the plan's 40 minutes and 200 CPU-minutes (signoff/pending, ci_runtime). The spec stage of signoff/tdc.toml took 1,690 s and its faults stage 846 s, most of it the down-source fault's three model-bench runs. The last lines were SIGNOFF OPEN for signoff/tdc.toml, with every failing item on the pending list, and SIGNOFF PASS for signoff/tdc_core.toml, where the drawn core passes DRC and LVS, its stretch factor is judged and the planted open Cst unit is caught. An earlier run, of 6feb813, gave the same values.csv and exited 1, because the down-source fault was not yet on the pending list. A later run, of c7e069e, which checks the model's result count and changes only documents besides, exited 0 with the same verdicts in 44 minutes 1 second and 255.2 CPU-minutes. The datasheet and the two-channel version are not built yet. Every open item is listed in signoff/pending.
+The `.ci/run` of commit 634d789 on a clean clone with an empty HOME exited 0 in 49 minutes 8 seconds of wall time on 8 cores and 283.9 CPU-minutes (user and system time of the run and all its simulations, from bash's `time`), with the two configurations side by side. That is over the plan's 40 minutes and 200 CPU-minutes (signoff/pending, ci_runtime). The spec stage of signoff/tdc.toml took 1,902 s and its faults stage 1,013 s, most of it the down-source fault's three model-bench runs. The last lines were SIGNOFF OPEN for signoff/tdc.toml, with every failing item on the pending list, and SIGNOFF PASS for signoff/tdc_core.toml, where the drawn core passes DRC and LVS, its stretch factor is judged and the planted open Cst unit is caught. An earlier run, of ac178b2, gave the same values.csv and exited 0 in 45 minutes 4 seconds and 259.2 CPU-minutes, but the down-source fault's model bench stopped at every corner there, because the fault reads the offset interval as code 32 at the tied start phase (doc/failures/logic_sub_period_code_32.md). The datasheet and the two-channel version are not built yet. Every open item is listed in signoff/pending.
 
 ## 4 Files
 

@@ -37,3 +37,15 @@ The price is that intervals just above a period are discarded as well. The
 runs with noise discarded some up to 4.125 ns outside the window-ending
 flop's setup band, and up to 4.281 ns with a stop inside it. Section 3 of
 the README lists them for each corner.
+
+The first clean-clone check of the fix showed one more consequence. The
+planted fault with a down source of seven units (stretch factor near 28)
+reads the 4.125 ns offset interval as code 32 at the model bench's tied start
+phase, and the model bench stopped because that interval gave no code. The
+fault then gave no figure at tt and ss_cold either, where it had moved the
+model's DNL to +0.90 and +0.71 LSB. The model bench now takes the tied
+sweep's offset at its shortest interval that gave a code, as its random sweep
+already took it from the phases that did. The fault's deck logs of that check,
+evaluated again by hand (runs fault_tt and fault_ss_cold), give +0.90 and
++0.71 once more, and the design's own figures are unchanged, because its tied
+offset interval still gives code 33 at the three corners.
