@@ -181,8 +181,9 @@ runs at tt, ss_cold and ff_hot; "record" marks a make target outside CI.
 
 The cases below were raised after the plan's review: case 16 by reading the
 plan, checked against the circuit as built, cases 17 to 19 by
-measurements of the built core, and case 30 by a conversion half an LSB
-short of a period (doc/failures holds a note on each).
+measurements of the built core, case 30 by a conversion half an LSB
+short of a period (doc/failures holds a note on each of these), and case 31
+by reading the README against the benches' conditions.
 
 .. list-table::
    :header-rows: 1
@@ -254,6 +255,13 @@ short of a period (doc/failures holds a note on each).
      - serious
      - Code 32 is discarded too.
      - CI: main bench at every corner, logic bench.
+   * - 31
+     - The README's settling held only after a 1 us ramp, left the
+       reference's timing open, and its ss_cold ready time missed a large
+       residual.
+     - serious
+     - The README states each condition.
+     - Documents only.
 
 4. Review of the changes after the drawn core
 =============================================

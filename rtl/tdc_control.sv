@@ -32,10 +32,10 @@ module tdc_control #(
 
   typedef enum logic [2:0] {S_PRE, S_IDLE, S_ARB, S_FIRE, S_CONV} state_t;
 
-  // Power-up settling. vbn settles within 1.5 us of the supplies, and a
-  // calibration run before then stores a wrong K that passes every check of
-  // its own, so the first precharge waits NSETTLE periods (1.54 us) after
-  // every reset, with ready low.
+  // Power-up settling. vbn settles within 1.5 us of the end of a 1 us supply
+  // ramp, and a calibration run before then stores a wrong K that passes
+  // every check of its own, so the first precharge waits NSETTLE periods
+  // (1.54 us) after every reset, with ready low.
   localparam int unsigned SETTLE_BITS = $clog2(NSETTLE + 1);
   logic [SETTLE_BITS-1:0] settle;
   logic                   settled;

@@ -85,7 +85,7 @@ The benches simulate Magic's netlist of the core with its parallel fingers merge
 | conversion error (LSB), main | ±1 typical, ±2 | -2 to -1 | -1 to 0 | -1 to 0 |
 | offset (LSB), main | reported | 0 | 0 | 0 |
 | discard, main | 1 | 1 | 1 | 1 |
-| ready time (ns), main, worst | ≤ 440 | 372.5 | 279.5 | 376.4 |
+| ready time (ns), main, worst of its eight conversions | ≤ 440 | 372.5 | 279.5 | 376.4 |
 | analog power (mW), main | ≤ 0.5 at tt | 0.330 | | |
 | stretch factor, stretch | 31.68 to 32.32 | 31.936 | 31.889 | 32.019 |
 | model DNL, random start (LSB), model | ±0.5 | -0.25 to +0.21 | -0.19 to +0.17 | -0.20 to +0.19 |
@@ -101,13 +101,15 @@ The benches simulate Magic's netlist of the core with its parallel fingers merge
 | overlapping windows against the separate-window plane (LSB), model bench | ±0.25 (own row) | -1.44 to +0.01 | -1.27 to +0.08 | -1.59 to +0.02 |
 | every window case against that plane (LSB), model bench | ±0.25 (own row) | -1.44 to +0.04 | -1.27 to +0.08 | -1.59 to +0.12 |
 | stretch factor change, 112 ns against long precharge, history | ±0.01 (own row) | 0.0092 | 0.0116 | 0.0088 |
-| vbn settling after the supplies (us), settle | ≤ 1.5 (own row) | 0.96 | 0.73 | 1.22 |
-| reference settling (us), settle | ≤ 1.5 (own row) | 0.64 | 0.45 | 0.89 |
+| vbn settling after a 1 us ramp of the supplies and reference (us), settle | ≤ 1.5 (own row) | 0.96 | 0.73 | 1.22 |
+| reference settling after a 1 us ramp (us), settle | ≤ 1.5 (own row) | 0.64 | 0.45 | 0.89 |
 | buffer phase margin (deg), bias, vbn / vcn / vcd / vcp | ≥ 55 | 91.0 / 78.6 / 78.1 / 71.6 | 90.8 / 79.1 / 78.4 / 70.7 | 91.3 / 79.6 / 79.4 / 75.7 |
 | precision (LSB, estimate from .noise), noise (stretch row) | ≤ 0.2 | 0.089 | 0.079 | 0.110 |
 | precharge buffer phase margin (deg), vbuf, least of four states | ≥ 55 | 70.4 | 74.7 | 65.3 |
 | stretch factor under mismatch, 3 sigma of 20 (stretch row) | 31.68 to 32.32 | 31.607 to 32.244 | | |
 | up/down mismatch (%), 3 sigma of 30 (stretch row) | ±1 | -0.89 to 0.42 | | |
+
+At ss_cold the 63.625 ns interval starts before the clock edge at the logic, so its residual is small, and 279.5 ns falls short of the longest ready time at that corner.
 
 The logic rows have no corner. The logic bench against the model with its design values checked 11,050 conversions (65,890 checks) with no failure, the longest valid interval being 1,007.875 ns, and its codes lay within -0.71 and +0.75 LSB of the expected code. The Icarus reset test passed 7,824 checks with no unknown output. The OpenROAD flow closed tdc_logic at a 4.0 ns clock with +0.102 ns of setup slack and +0.059 ns of hold slack over the slow and fast corners with a 5 % derate, and routed it with no violation. The planted faults: the quarter Miller capacitor fails the precharge buffer's phase margin and the dropped borrowed period fails the logic bench (its stored offset reads 32 high). The down source of seven units moves the model's DNL to +0.90 LSB at tt and +0.71 at ss_cold, but at ff_hot the stretch deck stops, so signoff does not count it as caught (signoff/pending, tdc:faults:down_source_7_units). In the ideal model a down current of 7/8 gives a stretch factor of 28 but no missing code: the count then carries an offset of (1 - 7/8) Tff, which a start at a random phase spreads evenly over the codes (tests/test_model.py). On the extracted core the fault's DNL comes through the windows' measured charge, whose gain rises to 18 %.
 
@@ -129,7 +131,7 @@ The idle supply power of each block at tt, from the bias bench's operating point
 | precharge buffer (tdc_vbuf) | 76.8 |
 | stretcher core (comparator and idle sources) | 64.9 |
 
-The four line buffers take 128 uW together at tt, within the plan's 150 uW. The logic waits 384 periods (1.54 us) after reset before it calibrates, 24 % more than the slowest vbn settling measured at the locked corners and crossings (1.24 us at ff_hot_low), and no less than the 1.5 us that the settle row allows. The main bench releases reset when the supplies reach their final values.
+The four line buffers take 128 uW together at tt, within the plan's 150 uW. The logic waits 384 periods (1.54 us) after reset before it calibrates, 24 % more than the slowest vbn settling after a 1 us supply ramp measured at the locked corners and crossings (1.24 us at ff_hot_low), and no less than the 1.5 us that the settle row allows. After a faster ramp vbn settles later, and at ff_hot it is still settling when the calibration starts. Reset must be held low until the supplies and the 10 uA reference are both final, because a calibration on an unsettled bias stores a wrong offset. The main bench ramps the supplies and the reference together over 1 us and releases reset when they reach their final values.
 
 The `.ci/run` of commit 634d789 on a clean clone with an empty HOME exited 0 in 49 minutes 8 seconds of wall time on 8 cores and 283.9 CPU-minutes (user and system time of the run and all its simulations, from bash's `time`), with the two configurations side by side. That is over the plan's 40 minutes and 200 CPU-minutes (signoff/pending, ci_runtime). The spec stage of signoff/tdc.toml took 1,902 s and its faults stage 1,013 s, most of it the down-source fault's three model-bench runs. The last lines were SIGNOFF OPEN for signoff/tdc.toml, with every failing item on the pending list, and SIGNOFF PASS for signoff/tdc_core.toml, where the drawn core passes DRC and LVS, its stretch factor is judged and the planted open Cst unit is caught. An earlier run, of ac178b2, gave the same values.csv and exited 0 in 45 minutes 4 seconds and 259.2 CPU-minutes, but the down-source fault's model bench stopped at every corner there, because the fault reads the offset interval as code 32 at the tied start phase (doc/failures/logic_sub_period_code_32.md). The datasheet and the two-channel version are not built yet. Every open item is listed in signoff/pending.
 

@@ -21,7 +21,7 @@ Each bench below is the shortest one of its block. Rows that the specification m
 
 | Bench   | Block                               | Row                                        | Limit            |
 |---------|-------------------------------------|--------------------------------------------|------------------|
-| settle  | tdc_bias with its loads             | vbn and reference settling after power-up  | at most 1.5 us   |
+| settle  | tdc_bias with its loads             | vbn and reference settling after a 1 us ramp of the supplies and reference | at most 1.5 us   |
 | bias    | tdc_bias with its loads             | phase margin of each line buffer           | at least 55 deg  |
 | stretch | tdc_core with tdc_bias and tdc_vbuf | stretch factor                             | 31.68 to 32.32   |
 | stretch | tdc_core with tdc_bias and tdc_vbuf | Tff shift at equal residual                | printed          |
@@ -45,8 +45,8 @@ The table below holds the figures of one run of the command of `make crossings` 
 
 | Figure | ss_hot | ff_cold | ff_hot_low | tt_bcs | ss_cold_bcs | ff_hot_wcs | Limit | Result |
 |---|---|---|---|---|---|---|---|---|
-| vbn settling (us) | 1.201 | 0.793 | 1.238 | 0.963 | 0.785 | 1.211 | at most 1.5 | met |
-| reference settling (us) | 0.846 | 0.518 | 0.882 | 0.646 | 0.430 | 0.881 | at most 1.5 | met |
+| vbn settling after a 1 us ramp of the supplies and reference (us) | 1.201 | 0.793 | 1.238 | 0.963 | 0.785 | 1.211 | at most 1.5 | met |
+| reference settling after a 1 us ramp (us) | 0.846 | 0.518 | 0.882 | 0.646 | 0.430 | 0.881 | at most 1.5 | met |
 | vbn buffer phase margin (deg) | 91.08 | 90.94 | 91.35 | 91.01 | 91.14 | 91.30 | at least 55 | met |
 | vcn buffer phase margin (deg) | 82.74 | 76.72 | 79.82 | 78.74 | 78.76 | 79.51 | at least 55 | met |
 | vcd buffer phase margin (deg) | 82.13 | 76.49 | 79.47 | 78.47 | 78.29 | 79.08 | at least 55 | met |
