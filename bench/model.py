@@ -30,8 +30,11 @@ KINDS = ("apart", "padding", "front")
 
 DECKS = ("window", "stretch", "comp", "noise", "flop")
 
-# Stretch deck's conversions: (Tff, Tfb), the first five in its fit
-STRETCH_CASES = ((4.5, 4.0), (5.0, 2.5), (6.0, 1.0), (8.0, 0.5), (4.25, 0.75))
+# Stretch deck's conversions: (Tff, Tfb). The front factor is the slope over
+# the conversions with Tfb held, the back factor over those with Tff held.
+STRETCH_CASES = ((4.5, 2.0), (6.0, 2.0), (7.5, 2.0), (6.0, 0.5), (6.0, 3.5))
+FRONT_SWEEP = (0, 1, 2)
+BACK_SWEEP = (3, 1, 4)
 
 
 class BenchError(Exception):
@@ -326,6 +329,13 @@ def fit_slope(x, y):
     return float(((x - xm) * (y - ym)).mean() / ((x - xm) ** 2).mean())
 
 
+def stretch_factors(times):
+    """Front and back stretch factors from the ramp times of STRETCH_CASES."""
+    front = fit_slope([STRETCH_CASES[i][0] for i in FRONT_SWEEP], [times[i] for i in FRONT_SWEEP])
+    back = -fit_slope([STRETCH_CASES[i][1] for i in BACK_SWEEP], [times[i] for i in BACK_SWEEP])
+    return front, back
+
+
 def emit(name, value):
     if value is None or not np.isfinite(value):
         raise BenchError(f"figure {name} is missing")
@@ -358,7 +368,7 @@ def main():
 def evaluate(logs, folder, seed):
     """Model parameters from the decks' logs, then the model's runs."""
     plane = window_plane(window_cases(logs["window"]))
-    stretch = figures(logs["stretch"], ["sf", "ramp_mv_ns", "ramp_v0"], "stretch")
+    stretch = figures(logs["stretch"], ["sf_front", "sf_back", "ramp_mv_ns", "ramp_v0"], "stretch")
     comp = figures(logs["comp"], ["slope_mv_ns"] + [f"{q}_{cm}" for q in ("delay_ns", "offset_mv")
                                                     for cm in (456, 600, 756)], "comp")
     noise = figures(logs["noise"], ["precision_lsb"], "noise")
@@ -433,12 +443,16 @@ def evaluate(logs, folder, seed):
     emit("late_stops", late)
 
     # ---- stretch factor against the transistors -------------------------------------------------
+    # front fine time first, then back, in each figure
     res, _ = out["stretch"]
-    residual = [tff - tfb for tff, tfb in STRETCH_CASES]
-    sf_model = fit_slope(residual, res[:, 4])
-    emit("sf", sf_model)
-    emit("sf_transistor", stretch["sf"])
-    emit("sf_error_pct", (sf_model / stretch["sf"] - 1.0) * 100.0)
+    model_sf = stretch_factors(res[:, 4])
+    transistor_sf = (stretch["sf_front"], stretch["sf_back"])
+    for sf in model_sf:
+        emit("sf", sf)
+    for sf in transistor_sf:
+        emit("sf_transistor", sf)
+    for model, transistor in zip(model_sf, transistor_sf):
+        emit("sf_error_pct", (model / transistor - 1.0) * 100.0)
 
     # ---- window charge ---------------------------------------------------------------------------
     overlap = plane["kind"] != 0

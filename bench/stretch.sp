@@ -1,47 +1,42 @@
-* stretch.sp   stretch factor from the preamplifier's decision times
+* stretch.sp   stretch factor of each fine time from the decision times
 * ----------------------------------------------------------------------------
-* stretch.sp   stretch factor from the preamplifier's decision times
-* ----------------------------------------------------------------------------
-* Six conversions. Conversion k has the front fine time Tff before clock edge
+* Five conversions. Conversion k has the front fine time Tff before clock edge
 * e(k) and the back fine time Tfb before e(k) + 8 ns, where the ramp starts.
 * As in the logic, each window is padded by pad, half a period, so the front
 * window opens Tff + pad before e(k) and closes on it, and the back window
 * opens Tfb + pad before e(k) + 8 ns and closes there.
-* The stretch factor is the slope of a least-squares line through the first
-* five, whose residuals are 0.5, 2.5, 5, 7.5 and 3.5 ns. Conversions 5 and 6
-* reach 3.5 ns with Tff near 4 and near 8 ns. The decision times bend off a
-* line by up to 1.6 ns, so leaving out any of the five moves the factor by
-* 0.06 to 0.1, and all five are kept.
+* The front and back windows deliver different charge per ns into a moving
+* cf, so each fine time has its own stretch factor, and a line through
+* conversions that change both at once averages the two. The front factor is
+* the slope of the decision time against Tff in conversions 1 to 3 (Tfb
+* 2 ns), the back factor its slope against -Tfb in conversions 4, 2 and 5
+* (Tff 6 ns). Both are printed as sf, front first.
 
 .param per  = 4n
 .param tr   = 50p
 .param pad  = 2n
 
 * ---- windows: Tff and Tfb of each conversion ---------------------------------
-.param tff1 = 4.5n   tfb1 = 4.0n
-.param tff2 = 5.0n   tfb2 = 2.5n
-.param tff3 = 6.0n   tfb3 = 1.0n
-.param tff4 = 8.0n   tfb4 = 0.5n
-.param tff5 = 4.25n  tfb5 = 0.75n
-.param tff6 = 7.5n   tfb6 = 4.0n
+.param tff1 = 4.5n   tfb1 = 2.0n
+.param tff2 = 6.0n   tfb2 = 2.0n
+.param tff3 = 7.5n   tfb3 = 2.0n
+.param tff4 = 6.0n   tfb4 = 0.5n
+.param tff5 = 6.0n   tfb5 = 3.5n
 
 * ---- stretch window of each conversion ---------------------------------------
 * The logic holds the stretch window open until the comparator decides, so
 * each window here stays open marg past its nominal decision, 32 times its
 * residual. The decision comes later than that by the preamplifier's lag
 * (about 11 ns on the extracted core) and, with a stretch factor 3 % off, by
-* up to 7.2 ns more at the 7.5 ns residual; the search below stops one period
-* before the window closes. 11 + 7.2 + 4 = 22.2 ns, and marg = 24 ns keeps
-* the edges on the clock's grid. A window of 250 ns for every conversion
-* once closed before the 7.5 ns residual's decision, whose time then
-* followed the end of the window and the next precharge instead of the ramp.
+* up to 5.3 ns more at the 5.5 ns residual; the search below stops one period
+* before the window closes, and marg = 24 ns keeps the edges on the clock's
+* grid.
 .param marg = 24n
 .param w1 = {32*(tff1-tfb1) + marg}
 .param w2 = {32*(tff2-tfb2) + marg}
 .param w3 = {32*(tff3-tfb3) + marg}
 .param w4 = {32*(tff4-tfb4) + marg}
 .param w5 = {32*(tff5-tfb5) + marg}
-.param w6 = {32*(tff6-tfb6) + marg}
 
 * ---- clock edges e(k) ------------------------------------------------------------
 * The front window of the first conversion ends on edge e1 = 40 ns. Precharge
@@ -55,8 +50,7 @@
 .param e3 = {e2 + per*ceil((3*per + w2 + pch + tff3 + pad)/per)}
 .param e4 = {e3 + per*ceil((3*per + w3 + pch + tff4 + pad)/per)}
 .param e5 = {e4 + per*ceil((3*per + w4 + pch + tff5 + pad)/per)}
-.param e6 = {e5 + per*ceil((3*per + w5 + pch + tff6 + pad)/per)}
-.param tend = {e6 + 2*per + w6 + 2*per}
+.param tend = {e5 + 2*per + w5 + 2*per}
 
 * ---- supplies and reference ----------------------------------------------------
 vdda    vdda 0 {vdd}
@@ -79,21 +73,18 @@ vdn     dns 0 pwl(0 0
 + {e3-tff3-pad} 0 {e3-tff3-pad+tr} {v1} {e3} {v1} {e3+tr} 0
 + {e4-tff4-pad} 0 {e4-tff4-pad+tr} {v1} {e4} {v1} {e4+tr} 0
 + {e5-tff5-pad} 0 {e5-tff5-pad+tr} {v1} {e5} {v1} {e5+tr} 0
-+ {e6-tff6-pad} 0 {e6-tff6-pad+tr} {v1} {e6} {v1} {e6+tr} 0)
 vup     ups 0 pwl(0 0
 + {e1+2*per-tfb1-pad} 0 {e1+2*per-tfb1-pad+tr} {v1} {e1+2*per} {v1} {e1+2*per+tr} 0
 + {e2+2*per-tfb2-pad} 0 {e2+2*per-tfb2-pad+tr} {v1} {e2+2*per} {v1} {e2+2*per+tr} 0
 + {e3+2*per-tfb3-pad} 0 {e3+2*per-tfb3-pad+tr} {v1} {e3+2*per} {v1} {e3+2*per+tr} 0
 + {e4+2*per-tfb4-pad} 0 {e4+2*per-tfb4-pad+tr} {v1} {e4+2*per} {v1} {e4+2*per+tr} 0
 + {e5+2*per-tfb5-pad} 0 {e5+2*per-tfb5-pad+tr} {v1} {e5+2*per} {v1} {e5+2*per+tr} 0
-+ {e6+2*per-tfb6-pad} 0 {e6+2*per-tfb6-pad+tr} {v1} {e6+2*per} {v1} {e6+2*per+tr} 0)
 vst     sts 0 pwl(0 0
 + {e1+2*per} 0 {e1+2*per+tr} {v1} {e1+2*per+w1} {v1} {e1+2*per+w1+tr} 0
 + {e2+2*per} 0 {e2+2*per+tr} {v1} {e2+2*per+w2} {v1} {e2+2*per+w2+tr} 0
 + {e3+2*per} 0 {e3+2*per+tr} {v1} {e3+2*per+w3} {v1} {e3+2*per+w3+tr} 0
 + {e4+2*per} 0 {e4+2*per+tr} {v1} {e4+2*per+w4} {v1} {e4+2*per+w4+tr} 0
 + {e5+2*per} 0 {e5+2*per+tr} {v1} {e5+2*per+w5} {v1} {e5+2*per+w5+tr} 0
-+ {e6+2*per} 0 {e6+2*per+tr} {v1} {e6+2*per+w6} {v1} {e6+2*per+w6+tr} 0)
 * precharge and offset storage open at the start edge and close after the ramp
 vpre    pres 0 pwl(0 {v1}
 + {e1-tff1-pad} {v1} {e1-tff1-pad+tr} 0 {e1+2*per+w1+per} 0 {e1+2*per+w1+per+tr} {v1}
@@ -101,7 +92,6 @@ vpre    pres 0 pwl(0 {v1}
 + {e3-tff3-pad} {v1} {e3-tff3-pad+tr} 0 {e3+2*per+w3+per} 0 {e3+2*per+w3+per+tr} {v1}
 + {e4-tff4-pad} {v1} {e4-tff4-pad+tr} 0 {e4+2*per+w4+per} 0 {e4+2*per+w4+per+tr} {v1}
 + {e5-tff5-pad} {v1} {e5-tff5-pad+tr} 0 {e5+2*per+w5+per} 0 {e5+2*per+w5+per+tr} {v1}
-+ {e6-tff6-pad} {v1} {e6-tff6-pad+tr} 0 {e6+2*per+w6+per} 0 {e6+2*per+w6+per+tr} {v1})
 xbdn    dn_en dns  vdda vssa sg13g2_buf_4
 xbup    up_en ups  vdda vssa sg13g2_buf_4
 xbst    st_en sts  vdda vssa sg13g2_buf_1
@@ -123,18 +113,17 @@ xcore   vdda vssa vbn vcn vcd vbp vcp vchg up_en dn_en st_en pre_en az_en clk cm
 .csparam z3 = {e3 + 2*per}
 .csparam z4 = {e4 + 2*per}
 .csparam z5 = {e5 + 2*per}
-.csparam z6 = {e6 + 2*per}
 .csparam w1 = {w1}
 .csparam w2 = {w2}
 .csparam w3 = {w3}
 .csparam w4 = {w4}
 .csparam w5 = {w5}
-.csparam w6 = {w6}
-.csparam r1 = {tff1-tfb1}
-.csparam r2 = {tff2-tfb2}
-.csparam r3 = {tff3-tfb3}
-.csparam r4 = {tff4-tfb4}
-.csparam r5 = {tff5-tfb5}
+.csparam f1 = {tff1}
+.csparam f2 = {tff2}
+.csparam f3 = {tff3}
+.csparam b2 = {tfb2}
+.csparam b4 = {tfb4}
+.csparam b5 = {tfb5}
 
 .control
 set num_threads=1
@@ -146,10 +135,10 @@ tran 20p $&tend 0 0.5n
 let vdec = v(xcore.xcmp.pap) - v(xcore.xcmp.pan)
 
 * ---- Cst ramp of the longest conversion -------------------------------------------
-* The line through cst 40 and 200 ns into the 7.5 ns residual's ramp, taken
-* back to its start z4, for the real-number model.
-let ta = z4 + 40n
-let tz = z4 + 200n
+* The line through cst 40 and 160 ns into the 5.5 ns residual's ramp of
+* conversion 3, taken back to its start z3, for the real-number model.
+let ta = z3 + 40n
+let tz = z3 + 160n
 let ca = -1
 let cz = -1
 meas tran ca find v(xcore.cst) at=$&ta
@@ -160,7 +149,7 @@ if ca le 0 or cz le 0
 end
 let ramp = (ca - cz)/(tz - ta)
 let ramp_mv_ns = ramp*1e-6
-let ramp_v0 = ca + ramp*(ta - z4)
+let ramp_v0 = ca + ramp*(ta - z3)
 echo "ramp_mv_ns = $&ramp_mv_ns"
 echo "ramp_v0 = $&ramp_v0"
 
@@ -174,11 +163,11 @@ echo "ramp_v0 = $&ramp_v0"
 * not decided one period before its window closes voids the run.
 linearize vdec
 let tstep = time[1] - time[0]
-compose zk values $&z1 $&z2 $&z3 $&z4 $&z5 $&z6
-compose wk values $&w1 $&w2 $&w3 $&w4 $&w5 $&w6
-let dk = vector(6)
+compose zk values $&z1 $&z2 $&z3 $&z4 $&z5
+compose wk values $&w1 $&w2 $&w3 $&w4 $&w5
+let dk = vector(5)
 let c = 0
-while c lt 6
+while c lt 5
   let tz = zk[c]
   let ts = (floor(tz/per) + 2)*per
   let lim = tz + wk[c] - per
@@ -212,30 +201,31 @@ let d2 = dk[1]
 let d3 = dk[2]
 let d4 = dk[3]
 let d5 = dk[4]
-let d6 = dk[5]
 echo "d1 = $&d1"
 echo "d2 = $&d2"
 echo "d3 = $&d3"
 echo "d4 = $&d4"
 echo "d5 = $&d5"
-echo "d6 = $&d6"
 
-* ---- least-squares line through five residuals ------------------------------------
+* ---- stretch factor of each fine time ------------------------------------------------
 let s1 = d1 - z1
 let s2 = d2 - z2
 let s3 = d3 - z3
 let s4 = d4 - z4
 let s5 = d5 - z5
-let s6 = d6 - z6
-compose r values $&r1 $&r2 $&r3 $&r4 $&r5
-compose s values $&s1 $&s2 $&s3 $&s4 $&s5
-let rm = mean(r)
-let sm = mean(s)
-let sf = mean((r - rm)*(s - sm))/mean((r - rm)*(r - rm))
-
-* ---- Tff shift at one residual, in LSB of 125 ps ------------------------------------
-let shift = (s6 - s5)/4n
-echo "sf = $&sf"
-echo "tff_shift_lsb = $&shift"
+compose xf values $&f1 $&f2 $&f3
+compose sf_ values $&s1 $&s2 $&s3
+let xm = mean(xf)
+let sm = mean(sf_)
+let sf_front = mean((xf - xm)*(sf_ - sm))/mean((xf - xm)*(xf - xm))
+compose xb values $&b4 $&b2 $&b5
+compose sb_ values $&s4 $&s2 $&s5
+let xm = mean(xb)
+let sm = mean(sb_)
+let sf_back = -mean((xb - xm)*(sb_ - sm))/mean((xb - xm)*(xb - xm))
+echo "sf = $&sf_front"
+echo "sf = $&sf_back"
+echo "sf_front = $&sf_front"
+echo "sf_back = $&sf_back"
 .endc
 .end

@@ -75,8 +75,8 @@ real-number model, and "now" one that runs in CI today.
      - serious
      - The idle up current goes into a node that a follower holds at the cf
        voltage, with its own stability row.
-     - now: follower bench, and the stretch bench's residual of 3.5 ns reached
-       with Tff near 4 and near 8 ns (tff_shift_lsb).
+     - now: follower bench, and the stretch bench's front and back stretch
+       factors, each swept with the other fine time held.
    * - 7
      - A 5 fF input pair has about 31 mV of offset at 3 sigma, which either
        gives missing codes below 0.43 ns or pushes the decision under the
@@ -134,9 +134,10 @@ runs at tt, ss_cold and ff_hot; "record" marks a make target outside CI.
      - serious
      - Every source is steered at its cascode gates, so the node that touches
        cf is always at cf and the follower is gone.
-     - CI: stretch bench (tff_shift_lsb) and the main bench's conversion with
-       its stop 0.75 ns after the front window. The follower's phase-margin
-       row has no circuit left to judge and stays in the pending list.
+     - CI: stretch bench (front and back factors) and the main bench's
+       conversion with its stop 0.75 ns after the front window. The
+       follower's phase-margin row has no circuit left to judge and stays
+       in the pending list.
    * - 11
      - The calibration and offset conversions (N = 1) overlap their windows
        and longer intervals do not, and at tt intervals from 17 to 250 ns
@@ -182,8 +183,9 @@ runs at tt, ss_cold and ff_hot; "record" marks a make target outside CI.
 The cases below were raised after the plan's review: case 16 by reading the
 plan, checked against the circuit as built, cases 17 to 19 by
 measurements of the built core, case 30 by a conversion half an LSB
-short of a period (doc/failures holds a note on each of these), and case 31
-by reading the README against the benches' conditions.
+short of a period (doc/failures holds a note on each of these), case 31
+by reading the README against the benches' conditions, and case 32 by
+sweeping each fine time with the other held.
 
 .. list-table::
    :header-rows: 1
@@ -262,6 +264,12 @@ by reading the README against the benches' conditions.
      - serious
      - The README states each condition.
      - Documents only.
+   * - 32
+     - The stretch factors of the front and back fine times read 31.38 and
+       32.92 at tt, from idn's charge.
+     - serious
+     - Not mended after three attempts.
+     - CI: stretch bench, both factors.
 
 4. Review of the changes after the drawn core
 =============================================
@@ -356,7 +364,7 @@ their fixes and covering benches land with that work.
      - costs margin
      - The main bench releases reset when the supplies reach their final
        values, waits 384 periods and gives each conversion a slot fitted to
-       its ready time. The stretch bench keeps its five-point fit with 24 ns
+       its ready time. The stretch bench keeps five conversions with 24 ns
        of window margin and 112 ns of precharge. Every bench that holds the
        drawn core simulates Magic's netlist with its parallel fingers merged
        (276 devices as 97), which halves each run and moves the stretch
@@ -397,7 +405,7 @@ figures.
        a budget of its own. 100 fF added on idn raised the ratio from 4.29
        to 5.15 % and the overlap cases by about 15 %, and the same on iup
        raised the ratio by 0.33 %. The DC sweeps of idn and iup against cf
-       at each corner are not run yet.
+       were run at the locked corners with case 32's attempts.
      - CI: the model bench's window deck, whose separate cases give the
        window_gain row at every locked corner; `make crossings` runs the
        model bench at the crossings (not rerun since the model bench was
@@ -445,5 +453,5 @@ figures.
      - A measured bound on each node's movement down to the lowest cf at
        ss_cold, with the cascode sized to it and its capacitance in the
        ledger. Not built yet.
-     - DC sweeps of idn and iup against cf at ss_cold (not run yet); the
-       window_gain row at the crossings.
+     - DC sweeps of idn and iup against cf at the locked corners
+       (schematic, by hand); the window_gain row at the crossings.

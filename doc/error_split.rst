@@ -73,6 +73,6 @@ moved the reset release; the split was not run again on them.
 The one count of error at 8.5 ns is mostly charge on cf: its back window
 opens 0.75 ns after the front window closes, while the down cascode's
 mirror drain and the cascode biases are still recovering from the turn-off,
-and the stretch bench's Tff shift of -0.7 LSB at tt has the same sign. The
-intervals whose windows are far apart agree with the offset conversion
-within 0.3 LSB of charge.
+and the stretch bench of that time read a Tff shift of the same sign
+(-0.7 LSB at tt). The intervals whose windows are far apart agree with the
+offset conversion within 0.3 LSB of charge.

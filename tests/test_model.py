@@ -173,15 +173,34 @@ def test_ideal_model_is_linear(tmp_path):
     assert np.abs(inl).max() <= 0.05
 
 
-def stretch_factor(tmp_path, params, cases=mb.STRETCH_CASES):
+def ramp_times(tmp_path, params, cases):
     phases = [max(2 * mb.PERIOD - tff, 1e-6) for tff, _ in cases]
     t = [2 * mb.PERIOD + tff - tfb + (1e-6 if tfb >= mb.PERIOD else 0) for tff, tfb in cases]
     res, _ = run(tmp_path, params, phases, t)
-    return mb.fit_slope([tff - tfb for tff, tfb in cases], res[:, 4])
+    return res[:, 4]
 
 
-def test_ideal_model_stretch_factor(tmp_path):
-    assert stretch_factor(tmp_path, CASES / "ideal.params") == pytest.approx(32.0, abs=0.01)
+def stretch_factor(tmp_path, params, cases):
+    times = ramp_times(tmp_path, params, cases)
+    return mb.fit_slope([tff - tfb for tff, tfb in cases], times)
+
+
+def test_ideal_model_stretch_factors(tmp_path):
+    times = ramp_times(tmp_path, CASES / "ideal.params", mb.STRETCH_CASES)
+    front, back = mb.stretch_factors(times)
+    assert front == pytest.approx(32.0, abs=0.01)
+    assert back == pytest.approx(32.0, abs=0.01)
+
+
+def test_back_window_gain_moves_back_factor_alone(tmp_path):
+    """A back window that delivers 4 % more charge per ns raises the back
+    factor by 4 % and leaves the front factor at 32."""
+    params = tmp_path / "gain.params"
+    text = (CASES / "ideal.params").read_text()
+    params.write_text(text.replace("back_slope   0.0375", "back_slope   0.039"))
+    front, back = mb.stretch_factors(ramp_times(tmp_path, params, mb.STRETCH_CASES))
+    assert front == pytest.approx(32.0, abs=0.01)
+    assert back == pytest.approx(32.0 * 1.04, abs=0.02)
 
 
 # the front fine time alone moves, so the factor is the down current's

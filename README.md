@@ -19,7 +19,7 @@ A coarse counter counts whole clock periods, and one stretcher measures the frac
 
 ## 1 Design
 
-The front fine time, from the start edge to the second clock edge after it, discharges Cf (500 fF) at I_dn (18.75 uA). The back fine time, from the stop edge to the next clock edge, recharges it at I_up. The logic closes each window on the falling clock edge after the rising edge that ends its fine time, so both windows are padded by half a period and none is a runt, and the stretch window opens on that same falling edge. Cst (2 pF) then runs down from Vchg at I_st (I_dn / 8) until the comparator finds it below Cf, while the clock counts the ramp. The stretch factor is (Cst / Cf)(I_dn / I_st) = 32, so one count of the ramp is one LSB. The logic forms the code 32 (N - 1) + F less the offset K that a calibration conversion after reset stores, and discards intervals shorter than a period. The calibration gives its own interval of exactly one period code 32, so that code's bin reaches up to one LSB below the period, and the logic discards code 32 with every code below it. The least code emitted is therefore 33, and some intervals just longer than a period are discarded as well (section 3).
+The front fine time, from the start edge to the second clock edge after it, discharges Cf (500 fF) at I_dn (18.75 uA). The back fine time, from the stop edge to the next clock edge, recharges it at I_up. The logic closes each window on the falling clock edge after the rising edge that ends its fine time, so both windows are padded by half a period and none is a runt, and the stretch window opens on that same falling edge. Cst (2 pF) then runs down from Vchg at I_st (I_dn / 8) until the comparator finds it below Cf, while the clock counts the ramp. The stretch factor is (Cst / Cf)(I_dn / I_st) = 32, so one count of the ramp is one LSB. It must hold for each fine time apart, with I_up in place of I_dn for the back one, because a start that moves by one LSB changes the code by S_front / 32 and a stop by S_back / 32. The logic forms the code 32 (N - 1) + F less the offset K that a calibration conversion after reset stores, and discards intervals shorter than a period. The calibration gives its own interval of exactly one period code 32, so that code's bin reaches up to one LSB below the period, and the logic discards code 32 with every code below it. The least code emitted is therefore 33, and some intervals just longer than a period are discarded as well (section 3).
 
 The blocks are listed below. Each analog block is one hand-written SPICE subcircuit in analog/, and the logic is SystemVerilog in rtl/, co-simulated in ngspice through d_cosim and Verilator.
 
@@ -40,14 +40,14 @@ The blocks are listed below. Each analog block is one hand-written SPICE subcirc
 
 The model stands in for tdc_core beside the unchanged logic. Each window's charge is its slope times its fine time, the front and back slopes taken apart, plus the deviation from the plane through the separate windows, v_cf = v0 - a tf + b tb + dev(tf, tb). The deviation comes from one table over tf and tb for each of three kinds: windows apart, a stop inside the front window's padding, and a stop inside the front fine time. Each table holds only cases that a conversion can make, and is interpolated on triangles that keep to them. The model reads the fine times and the kind from the logic's edges: each fine time runs from its window's opening to the last rising edge before it closes. Cst runs down at the ramp slope from its start level, and the preamplifier decides when cst, delayed by its lag, falls below cf plus its offset, both taken against the cf voltage. The latch takes that decision at each falling edge with a fresh draw of seeded Gaussian noise, sized from the noise deck's estimate. A stop closer than the window-ending flop's setup band before its edge is taken one period late by the real flop, which leaves cf (b - a) T higher for the same count, and the model adds that.
 
-The model bench (`model`, a command bench) runs five decks at its corner through signoff's header and netlist, on the extracted core: the window deck (27 cases, the tables and the plane), the stretch deck (the transistor stretch factor and the Cst ramp), the comparator deck (delay and offset at 0.456, 0.6 and 0.756 V), the noise deck and the flop deck (setup band of sg13g2_dfrbp_1). It writes model.params into its run folder and runs tdc_logic against the model in Verilator:
+The model bench (`model`, a command bench) runs five decks at its corner through signoff's header and netlist, on the extracted core: the window deck (27 cases, the tables and the plane), the stretch deck (the transistors' stretch factors of the front and back fine times, and the Cst ramp), the comparator deck (delay and offset at 0.456, 0.6 and 0.756 V), the noise deck and the flop deck (setup band of sg13g2_dfrbp_1). It writes model.params into its run folder and runs tdc_logic against the model in Verilator:
 
 | Run | Stimulus | Figures |
 |-----|----------|---------|
 | code density, random start | intervals from 4 ns to 1 us on a grid of 1/48 to 1/64 LSB, start phases from a golden-ratio sequence, noise on | dnl_lsb, inl_lsb |
 | code density, tied start | the same grid, start 1 ns after a rising edge | dnl_tied_lsb, inl_tied_lsb |
 | conversion error | every whole LSB from 4.125 ns to 1 us in both start modes, noise off, after the offset at 4.125 ns | error_lsb, offset_lsb |
-| stretch cases | the stretch deck's five conversions | sf, sf_error_pct against the deck's sf |
+| stretch cases | the stretch deck's five conversions | sf and sf_error_pct against the deck's, front fine time then back |
 
 The grid is chosen so that one code's width carries at most 0.05 LSB rms of counting noise, from the grid's quantisation of its two ends and the noise's random codes near them, and the bench prints that figure (counting_noise_lsb). The DNL is each code's hits over the mean less one, over the codes eight or more inside the range that the sweep covers. The INL is taken at each code's centre against the end-point line, the line through the first and last transitions of those codes. The window deck also gives the window gain (b / a - 1) and every case's deviation from the plane, judged by the window rows.
 
@@ -76,7 +76,7 @@ The commands are listed below.
 
 ## 3 Results
 
-The figures below come from the `.ci/run` of commit 634d789 on a clean clone with an empty HOME (values.csv of `signoff run signoff/tdc.toml`, and the model bench's own log for the figures that no row judges), with the drawn core extracted (capacitance only) in every bench that holds it. tdc_bias and tdc_vbuf are not drawn, so signoff's table reads "on the schematic" for every row. The Tff shift and the noise on vbn, which no row judges, come from by-hand runs of earlier sources (runs st8 and noise8). Figures of the model are marked "model"; the window figures come from the model bench's window deck on transistors.
+The figures below come from the `.ci/run` of commit 634d789 on a clean clone with an empty HOME (values.csv of `signoff run signoff/tdc.toml`, and the model bench's own log for the figures that no row judges), with the drawn core extracted (capacitance only) in every bench that holds it. tdc_bias and tdc_vbuf are not drawn, so signoff's table reads "on the schematic" for every row. The noise on vbn, which no row judges, comes from a by-hand run of earlier sources (run noise8). The stretch bench now sweeps each fine time with the other held (front 4.5, 6 and 7.5 ns at a back fine time of 2 ns, back 0.5, 2 and 3.5 ns at a front fine time of 6 ns) and prints both factors, so its rows and the model bench's rows, which take the Cst ramp from it, come from by-hand runs of this change's benches on the same design (runs st0_tt, st0_ss_cold and st0_ff_hot, and model_tt, model_ss_cold and model_ff_hot). The mismatch band is still that of the earlier five-point fit, in which both fine times changed together. Figures of the model are marked "model"; the window figures come from the model bench's window deck on transistors.
 
 The benches simulate Magic's netlist of the core with its parallel fingers merged (layout/merge_fingers.py, run by `make extracted`): fingers on the same four nets with the same width and length become one device with m, and dummies with every terminal on one net are dropped. A finger that Magic gives no source area (as=0) takes the junctions that the kit's MOS subcircuit would compute for it, so the merged netlist is the same circuit as Magic's netlist as the kit reads it (signoff/pending, pex_zero_source_area). The merge halves each run; PSP's own finger count is not used, because it gave two 2 um fingers 13 % less gate capacitance than the same fingers as two devices.
 
@@ -87,14 +87,15 @@ The benches simulate Magic's netlist of the core with its parallel fingers merge
 | discard, main | 1 | 1 | 1 | 1 |
 | ready time (ns), main, worst of its eight conversions | ≤ 440 | 372.5 | 279.5 | 376.4 |
 | analog power (mW), main | ≤ 0.5 at tt | 0.330 | | |
-| stretch factor, stretch | 31.68 to 32.32 | 31.936 | 31.889 | 32.019 |
-| model DNL, random start (LSB), model | ±0.5 | -0.25 to +0.21 | -0.19 to +0.17 | -0.20 to +0.19 |
-| model INL, random start (LSB), model | ±1 | -0.08 to +0.55 | -0.09 to +0.52 | -0.12 to +0.67 |
-| model DNL, start tied to the clock (LSB), model | printed | -0.29 to +0.81 | -0.52 to +0.77 | -0.19 to +0.62 |
-| model INL, start tied to the clock (LSB), model | printed | -0.55 to +1.17 | -0.52 to +1.20 | -0.67 to +1.14 |
+| stretch factor of the front fine time, stretch | 31.68 to 32.32 | 31.377 | 31.464 | 31.309 |
+| stretch factor of the back fine time, stretch | 31.68 to 32.32 | 32.921 | 32.833 | 33.005 |
+| model DNL, random start (LSB), model | ±0.5 | -0.19 to +0.21 | -0.17 to +0.19 | -0.17 to +0.17 |
+| model INL, random start (LSB), model | ±1 | -0.07 to +0.60 | -0.04 to +0.49 | -0.06 to +0.66 |
+| model DNL, start tied to the clock (LSB), model | printed | -0.33 to +0.77 | -0.48 to +0.85 | -0.20 to +0.64 |
+| model INL, start tied to the clock (LSB), model | printed | -0.55 to +1.21 | -0.46 to +1.22 | -0.61 to +1.14 |
 | model conversion error over the range (LSB), model | ±1 at tt, ±2 (own rows) | -2 to 0 | -2 to 0 | -3 to 0 |
-| model stretch factor, model | 31.68 to 32.32 (own row) | 31.837 | 31.824 | 31.834 |
-| model against transistor stretch factor (%), model | ±1 | -0.31 | -0.20 | -0.58 |
+| model stretch factor, front / back fine time, model | 31.68 to 32.32 (own row) | 31.123 / 32.507 | 31.163 / 32.451 | 30.974 / 32.669 |
+| model against transistor stretch factor (%), front / back, model | ±1 | -0.81 / -1.26 | -0.95 / -1.16 | -1.07 / -1.02 |
 | counting noise of one code's width (LSB rms), model | ≤ 0.05 | 0.049 | 0.046 | 0.047 |
 | model noise (LSB rms), from the noise deck | printed | 0.100 | 0.088 | 0.124 |
 | window gain (%), model bench | ±0.5 (own row) | +4.40 | +4.07 | +5.57 |
@@ -106,18 +107,20 @@ The benches simulate Magic's netlist of the core with its parallel fingers merge
 | buffer phase margin (deg), bias, vbn / vcn / vcd / vcp | ≥ 55 | 91.0 / 78.6 / 78.1 / 71.6 | 90.8 / 79.1 / 78.4 / 70.7 | 91.3 / 79.6 / 79.4 / 75.7 |
 | precision (LSB, estimate from .noise), noise (stretch row) | ≤ 0.2 | 0.089 | 0.079 | 0.110 |
 | precharge buffer phase margin (deg), vbuf, least of four states | ≥ 55 | 70.4 | 74.7 | 65.3 |
-| stretch factor under mismatch, 3 sigma of 20 (stretch row) | 31.68 to 32.32 | 31.607 to 32.244 | | |
+| stretch factor under mismatch, 3 sigma of 20, five-point fit (stretch row) | 31.68 to 32.32 | 31.607 to 32.244 | | |
 | up/down mismatch (%), 3 sigma of 30 (stretch row) | ±1 | -0.89 to 0.42 | | |
 
 At ss_cold the 63.625 ns interval starts before the clock edge at the logic, so its residual is small, and 279.5 ns falls short of the longest ready time at that corner.
 
-The logic rows have no corner. The logic bench against the model with its design values checked 11,050 conversions (65,890 checks) with no failure, the longest valid interval being 1,007.875 ns, and its codes lay within -0.71 and +0.75 LSB of the expected code. The Icarus reset test passed 7,824 checks with no unknown output. The OpenROAD flow closed tdc_logic at a 4.0 ns clock with +0.102 ns of setup slack and +0.059 ns of hold slack over the slow and fast corners with a 5 % derate, and routed it with no violation. The planted faults: the quarter Miller capacitor fails the precharge buffer's phase margin and the dropped borrowed period fails the logic bench (its stored offset reads 32 high). The down source of seven units moves the model's DNL to +0.90 LSB at tt and +0.71 at ss_cold, but at ff_hot the stretch deck stops, so signoff does not count it as caught (signoff/pending, tdc:faults:down_source_7_units). In the ideal model a down current of 7/8 gives a stretch factor of 28 but no missing code: the count then carries an offset of (1 - 7/8) Tff, which a start at a random phase spreads evenly over the codes (tests/test_model.py). On the extracted core the fault's DNL comes through the windows' measured charge, whose gain rises to 18 %.
+The logic rows have no corner. The logic bench against the model with its design values checked 11,050 conversions (65,890 checks) with no failure, the longest valid interval being 1,007.875 ns, and its codes lay within -0.71 and +0.75 LSB of the expected code. The Icarus reset test passed 7,824 checks with no unknown output. The OpenROAD flow closed tdc_logic at a 4.0 ns clock with +0.102 ns of setup slack and +0.059 ns of hold slack over the slow and fast corners with a 5 % derate, and routed it with no violation. The planted faults: the quarter Miller capacitor fails the precharge buffer's phase margin and the dropped borrowed period fails the logic bench (its stored offset reads 32 high). The down source of seven units moves the model's DNL to +0.90 LSB at tt and +0.71 at ss_cold (run of 634d789) and to +1.03 at ff_hot (run flt_ff_hot by hand), where the stretch deck stopped on the old bench's 0.5 ns residual and now runs. In the ideal model a down current of 7/8 gives a stretch factor of 28 but no missing code: the count then carries an offset of (1 - 7/8) Tff, which a start at a random phase spreads evenly over the codes (tests/test_model.py). On the extracted core the fault's DNL comes through the windows' measured charge, whose gain rises to 18 %.
 
 Because code 32 is discarded, some intervals just longer than a period are discarded as well. The model with each corner's parameters from the model bench was run by hand with its noise on over intervals from 3.5 to 4.5 ns in steps of 1/128 ns at 64 start phases (runs near_tt, near_ss_cold and near_ff_hot). No interval shorter than a period gave a code. Every interval up to 4.008 ns (tt), 4.031 ns (ss_cold) and 4.031 ns (ff_hot) was discarded at every start phase, and some up to 4.063, 4.086 and 4.125 ns. A stop inside the window-ending flop's setup band is taken a period late and reads about 1.4 LSB low, and with such a stop intervals up to 4.219, 4.227 and 4.281 ns were discarded. The offset interval of one period plus one LSB (4.125 ns) therefore gives no code at a few start phases, which the model bench allows for when it takes its offset.
 
 The model's conversion error follows the windows' charge. A single conversion keeps the split error of the 4.4 % window gain, and the calibration, whose stop falls inside the front fine time, leaves cf 0.79 LSB low at tt. A random start averages both away, so the specification's DNL and INL hold with margin, while a start tied to the clock shows the INL sawtooth of about 1.2 LSB.
 
 The windows are padded in the logic by half a period, the up steering cascode has four fingers with a bias that gives it room near cf = vchg, and the twins are make-before-break on both edges with a fixed skew (doc/failures/window_charge_up_cascode.md). The window deck's 15 cases with separate windows lie within -0.10 and +0.12 LSB of their plane at the three corners. What remains is the window gain and the overlapping windows, as the calibration, the offset conversion and every interval below two periods make them (doc/failures/window_charge_overlap.md). That is why the main bench's conversion error reads -2 to -1 at tt, which misses the specification's ±1 at the typical corner. Those rows, the history row at ss_cold, the stretch factor's mismatch band (31.607 at its low end) and the crossings' misses (doc/crossings.md) stand in signoff/pending with their figures and attempts.
+
+The stretch factor is missed. The front fine time's factor reads 31.377, 31.464 and 31.309 and the back fine time's 32.921, 32.833 and 33.005 at tt, ss_cold and ff_hot, 4.4 to 5.4 % apart, against 31.68 to 32.32 for each, so no centring can bring both into the band. The cause is the window gain: on the extracted core at tt, idn (369 fF) follows cf at about 0.06 V/V while a front window is open and iup (149 fF) at about 0.02 V/V while a back window is open, so the front window sees Cf about 4 % larger. Longer down and stretch cascodes and the cst copies moved off idn brought the two factors to 3.8 % apart at tt and were not kept (doc/failures/stretch_factor_front_back.md). Taken apart, the model's factors read 0.8 to 1.3 % below the transistors', against the agreement row's ±1 %. The Cst ramp slows from 1.030 to 1.013 mV/ns between 40 and 170 ns after its start (run rp_tt by hand), which the model's straight ramp through 40 and 160 ns leaves out, and the window deck's slopes lie below those that the stretch deck's decisions imply by the rest. The stretch factor, the model's stretch factor and the agreement stand in signoff/pending.
 
 The idle supply power of each block at tt, from the bias bench's operating point with the extracted core (run bias8_tt by hand), is given in the table below. The main bench's 0.330 mW is the average over its eight conversions and includes the 12 uW of the reference current and the switching of the core's window drivers and comparator latch.
 

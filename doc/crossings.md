@@ -23,8 +23,7 @@ Each bench below is the shortest one of its block. Rows that the specification m
 |---------|-------------------------------------|--------------------------------------------|------------------|
 | settle  | tdc_bias with its loads             | vbn and reference settling after a 1 us ramp of the supplies and reference | at most 1.5 us   |
 | bias    | tdc_bias with its loads             | phase margin of each line buffer           | at least 55 deg  |
-| stretch | tdc_core with tdc_bias and tdc_vbuf | stretch factor                             | 31.68 to 32.32   |
-| stretch | tdc_core with tdc_bias and tdc_vbuf | Tff shift at equal residual                | printed          |
+| stretch | tdc_core with tdc_bias and tdc_vbuf | stretch factor of the front and of the back fine time | 31.68 to 32.32 |
 | history | tdc_core with tdc_bias and tdc_vbuf | stretch factor change, 112 ns against long precharge | ±0.01  |
 | window  | tdc_core with tdc_bias and tdc_vbuf | window charge, deviation from the plane     | ±0.25 LSB (own row) |
 | vbuf    | tdc_vbuf                            | precharge buffer phase margin              | at least 55 deg  |
@@ -61,6 +60,15 @@ The table below holds the figures of one run of the command of `make crossings` 
 | up/down mismatch (%) | -0.46 | -0.14 | -0.34 | -0.38 | -1.54 | -0.10 | ±1, printed | missed at 1 |
 | comparator delay, 0.6 V (ns) | 0.95 | 0.72 | 0.60 | 0.66 | 0.72 | 1.05 | printed |  |
 | comparator offset, 0.756 V (mV) | 0.007 | 0.008 | 0.005 | 0.002 | 0.002 | 0.056 | printed |  |
+
+The stretch bench of that run fitted one line through five conversions in which both fine times changed, and printed the Tff shift between two conversions of equal residual. It now sweeps each fine time with the other held and prints the front and the back factor, which the row judges each (doc/failures/stretch_factor_front_back.md). That bench alone was run at the crossings on 25 December 2026 (`signoff sim signoff/crossings/crossings.toml stretch --samples 0 -j 5`, run cross by hand, on the design of the table above with no circuit changed since), and both factors miss at every crossing:
+
+| Factor | ss_hot | ff_cold | ff_hot_low | tt_bcs | ss_cold_bcs | ff_hot_wcs | Limit |
+|---|---|---|---|---|---|---|---|
+| front fine time | 31.166 | 31.468 | 30.813 | 31.133 | 29.754 | 31.288 | 31.68 to 32.32 |
+| back fine time | 33.030 | 32.751 | 33.141 | 32.951 | 33.514 | 33.046 | 31.68 to 32.32 |
+
+The other benches of the command have not been run with this stretch bench.
 
 The previous run (23 December, 22:53 to 23:01 UTC, commit a5a44a0, before the window work) gave a stretch factor of 31.503, 32.156, 32.125, 32.190, 31.652 and 31.363 at these corners and a history figure of 0.004 to 0.019.
 
