@@ -63,7 +63,10 @@ signoff: cosim model extracted
 # stop the run after the pending list is printed. The configurations run side
 # by side, each into its own log, because the whole TDC's main bench holds
 # three cores for most of its run while the others fall idle. Each log is
-# printed whole once its own run has ended, in the loop's order.
+# printed whole once its own run has ended, in the loop's order. signoff's
+# mismatch statistic takes one value a sample and the stretch deck prints
+# two, so bench/stretch_spread.py prints each factor's band from the sample
+# logs, and a missing or unreadable log fails the check.
 check: test model extracted
 	mkdir -p build/check; \
 	pids=""; \
@@ -80,6 +83,8 @@ check: test model extracted
 	    echo "==== signoff run $$config"; \
 	    cat build/check/$$(basename "$$config" .toml).log; \
 	done; \
+	echo "==== stretch factors under mismatch, from signoff's sample logs"; \
+	$(PYTHON) bench/stretch_spread.py build/signoff/tdc/spec/stretch || status=1; \
 	echo "==== signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status

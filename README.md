@@ -61,7 +61,7 @@ The commands are listed below.
 
 | Command | Action |
 |---------|--------|
-| `make check` | the test command: logic library, logic and loop-gain tests, `signoff run` on every configuration (side by side, each into build/check), then the pending list |
+| `make check` | the test command: logic library, logic and loop-gain tests, `signoff run` on every configuration (side by side, each into build/check), the stretch factors' bands under mismatch from signoff's sample logs, then the pending list |
 | `make test` | logic library for d_cosim, the model's Verilator build, Icarus test of tdc_logic, pytest |
 | `make model` | tdc_logic with the real-number model in Verilator (build/model/tdc_model_bench), which the model bench runs |
 | `make sim-model CORNER=tt` | the model bench at one corner |
@@ -76,7 +76,7 @@ The commands are listed below.
 
 ## 3 Results
 
-The figures below come from the `.ci/run` of commit 634d789 on a clean clone with an empty HOME (values.csv of `signoff run signoff/tdc.toml`, and the model bench's own log for the figures that no row judges), with the drawn core extracted (capacitance only) in every bench that holds it. tdc_bias and tdc_vbuf are not drawn, so signoff's table reads "on the schematic" for every row. The noise on vbn, which no row judges, comes from a by-hand run of earlier sources (run noise8). The stretch bench now sweeps each fine time with the other held (front 4.5, 6 and 7.5 ns at a back fine time of 2 ns, back 0.5, 2 and 3.5 ns at a front fine time of 6 ns) and prints both factors, so its rows and the model bench's rows, which take the Cst ramp from it, come from by-hand runs of this change's benches on the same design (runs st0_tt, st0_ss_cold and st0_ff_hot, and model_tt, model_ss_cold and model_ff_hot). The mismatch band is still that of the earlier five-point fit, in which both fine times changed together. Figures of the model are marked "model"; the window figures come from the model bench's window deck on transistors.
+The figures below come from the `.ci/run` of commit 99e9e6c on a clean clone with an empty HOME (values.csv of `signoff run signoff/tdc.toml`, and the model bench's own log for the figures that no row judges), with the drawn core extracted (capacitance only) in every bench that holds it. Its values.csv equals that of the run of 634d789 except in the rows of the stretch bench and of the model bench, which takes its Cst ramp from the stretch deck. tdc_bias and tdc_vbuf are not drawn, so signoff's table reads "on the schematic" for every row. The noise on vbn, which no row judges, comes from a by-hand run of earlier sources (run noise8). The stretch bench sweeps each fine time with the other held (front 4.5, 6 and 7.5 ns at a back fine time of 2 ns, back 0.5, 2 and 3.5 ns at a front fine time of 6 ns) and prints both factors under one figure. signoff's 3-sigma statistic takes one value a sample, so it gives the mismatch row no value (signoff/pending, stretch_mismatch_statistic). `make check` then runs bench/stretch_spread.py, which prints each factor's mean plus and minus three sample standard deviations over signoff's 20 sample logs; the bands below are that script's, run on the same run's logs. Figures of the model are marked "model"; the window figures come from the model bench's window deck on transistors.
 
 The benches simulate Magic's netlist of the core with its parallel fingers merged (layout/merge_fingers.py, run by `make extracted`): fingers on the same four nets with the same width and length become one device with m, and dummies with every terminal on one net are dropped. A finger that Magic gives no source area (as=0) takes the junctions that the kit's MOS subcircuit would compute for it, so the merged netlist is the same circuit as Magic's netlist as the kit reads it (signoff/pending, pex_zero_source_area). The merge halves each run; PSP's own finger count is not used, because it gave two 2 um fingers 13 % less gate capacitance than the same fingers as two devices.
 
@@ -107,7 +107,7 @@ The benches simulate Magic's netlist of the core with its parallel fingers merge
 | buffer phase margin (deg), bias, vbn / vcn / vcd / vcp | ≥ 55 | 91.0 / 78.6 / 78.1 / 71.6 | 90.8 / 79.1 / 78.4 / 70.7 | 91.3 / 79.6 / 79.4 / 75.7 |
 | precision (LSB, estimate from .noise), noise (stretch row) | ≤ 0.2 | 0.089 | 0.079 | 0.110 |
 | precharge buffer phase margin (deg), vbuf, least of four states | ≥ 55 | 70.4 | 74.7 | 65.3 |
-| stretch factor under mismatch, 3 sigma of 20, five-point fit (stretch row) | 31.68 to 32.32 | 31.607 to 32.244 | | |
+| stretch factor under mismatch, 3 sigma of 20, front / back (stretch row, stretch_spread.py) | 31.68 to 32.32 | 31.136 to 31.634 / 32.653 to 33.163 | | |
 | up/down mismatch (%), 3 sigma of 30 (stretch row) | ±1 | -0.89 to 0.42 | | |
 
 At ss_cold the 63.625 ns interval starts before the clock edge at the logic, so its residual is small, and 279.5 ns falls short of the longest ready time at that corner.
@@ -118,7 +118,7 @@ Because code 32 is discarded, some intervals just longer than a period are disca
 
 The model's conversion error follows the windows' charge. A single conversion keeps the split error of the 4.4 % window gain, and the calibration, whose stop falls inside the front fine time, leaves cf 0.79 LSB low at tt. A random start averages both away, so the specification's DNL and INL hold with margin, while a start tied to the clock shows the INL sawtooth of about 1.2 LSB.
 
-The windows are padded in the logic by half a period, the up steering cascode has four fingers with a bias that gives it room near cf = vchg, and the twins are make-before-break on both edges with a fixed skew (doc/failures/window_charge_up_cascode.md). The window deck's 15 cases with separate windows lie within -0.10 and +0.12 LSB of their plane at the three corners. What remains is the window gain and the overlapping windows, as the calibration, the offset conversion and every interval below two periods make them (doc/failures/window_charge_overlap.md). That is why the main bench's conversion error reads -2 to -1 at tt, which misses the specification's ±1 at the typical corner. Those rows, the history row at ss_cold, the stretch factor's mismatch band (31.607 at its low end) and the crossings' misses (doc/crossings.md) stand in signoff/pending with their figures and attempts.
+The windows are padded in the logic by half a period, the up steering cascode has four fingers with a bias that gives it room near cf = vchg, and the twins are make-before-break on both edges with a fixed skew (doc/failures/window_charge_up_cascode.md). The window deck's 15 cases with separate windows lie within -0.10 and +0.12 LSB of their plane at the three corners. What remains is the window gain and the overlapping windows, as the calibration, the offset conversion and every interval below two periods make them (doc/failures/window_charge_overlap.md). That is why the main bench's conversion error reads -2 to -1 at tt, which misses the specification's ±1 at the typical corner. Those rows, the history row at ss_cold and the crossings' misses (doc/crossings.md) stand in signoff/pending with their figures and attempts.
 
 The stretch factor is missed. The front fine time's factor reads 31.377, 31.464 and 31.309 and the back fine time's 32.921, 32.833 and 33.005 at tt, ss_cold and ff_hot, 4.4 to 5.4 % apart, against 31.68 to 32.32 for each, so no centring can bring both into the band. The cause is the window gain: on the extracted core at tt, idn (369 fF) follows cf at about 0.06 V/V while a front window is open and iup (149 fF) at about 0.02 V/V while a back window is open, so the front window sees Cf about 4 % larger. Longer down and stretch cascodes and the cst copies moved off idn brought the two factors to 3.8 % apart at tt and were not kept (doc/failures/stretch_factor_front_back.md). Taken apart, the model's factors read 0.8 to 1.3 % below the transistors', against the agreement row's ±1 %. The Cst ramp slows from 1.030 to 1.013 mV/ns between 40 and 170 ns after its start (run rp_tt by hand), which the model's straight ramp through 40 and 160 ns leaves out, and the window deck's slopes lie below those that the stretch deck's decisions imply by the rest. The stretch factor, the model's stretch factor and the agreement stand in signoff/pending.
 
@@ -136,7 +136,7 @@ The idle supply power of each block at tt, from the bias bench's operating point
 
 The four line buffers take 128 uW together at tt, within the plan's 150 uW. The logic waits 384 periods (1.54 us) after reset before it calibrates, 24 % more than the slowest vbn settling after a 1 us supply ramp measured at the locked corners and crossings (1.24 us at ff_hot_low), and no less than the 1.5 us that the settle row allows. After a faster ramp vbn settles later, and at ff_hot it is still settling when the calibration starts. Reset must be held low until the supplies and the 10 uA reference are both final, because a calibration on an unsettled bias stores a wrong offset. The main bench ramps the supplies and the reference together over 1 us and releases reset when they reach their final values.
 
-The `.ci/run` of commit 634d789 on a clean clone with an empty HOME exited 0 in 49 minutes 8 seconds of wall time on 8 cores and 283.9 CPU-minutes (user and system time of the run and all its simulations, from bash's `time`), with the two configurations side by side. That is over the plan's 40 minutes and 200 CPU-minutes (signoff/pending, ci_runtime). The spec stage of signoff/tdc.toml took 1,902 s and its faults stage 1,013 s, most of it the down-source fault's three model-bench runs. The last lines were SIGNOFF OPEN for signoff/tdc.toml, with every failing item on the pending list, and SIGNOFF PASS for signoff/tdc_core.toml, where the drawn core passes DRC and LVS, its stretch factor is judged and the planted open Cst unit is caught. An earlier run, of ac178b2, gave the same values.csv and exited 0 in 45 minutes 4 seconds and 259.2 CPU-minutes, but the down-source fault's model bench stopped at every corner there, because the fault reads the offset interval as code 32 at the tied start phase (doc/failures/logic_sub_period_code_32.md). The datasheet and the two-channel version are not built yet. Every open item is listed in signoff/pending.
+The `.ci/run` of commit 99e9e6c on a clean clone with an empty HOME finished in 40 minutes 29 seconds of wall time on 8 cores and 229.4 CPU-minutes (user and system time of the run and all its simulations, from bash's `time`), with the two configurations side by side. That is over the plan's 40 minutes and 200 CPU-minutes (signoff/pending, ci_runtime). The spec stage of signoff/tdc.toml took 1,504 s and its faults stage 888 s, most of it the down-source fault's three model-bench runs. The last lines were SIGNOFF OPEN for signoff/tdc.toml and for signoff/tdc_core.toml, with every failing item on the pending list. In signoff/tdc_core.toml the drawn core passes DRC and LVS and the planted open Cst unit is caught, while both stretch factors miss. The run of 634d789 before the stretch bench's two sweeps exited 0 in 49 minutes 8 seconds and 283.9 CPU-minutes, with the down-source fault's ff_hot stretch deck stopping on its 0.5 ns residual. The datasheet and the two-channel version are not built yet. Every open item is listed in signoff/pending.
 
 ## 4 Files
 
@@ -147,7 +147,7 @@ The `.ci/run` of commit 634d789 on a clean clone with an empty HOME exited 0 in 
 | model | real-number model of the stretcher, its Verilator harness and the design values for the logic bench |
 | flow | OpenROAD flow configuration, constraints, run script and report reader |
 | layout | klayout.db script that draws tdc_core, and the merge of its extracted fingers |
-| bench | ngspice benches and decks, the model bench, the loop-gain post-processing and the error split |
+| bench | ngspice benches and decks, the model bench, the loop-gain post-processing, the error split and the stretch factors' bands under mismatch |
 | signoff | sign-off configurations, locked limits, pending list, crossings configuration |
-| tests | logic unit test, logic bench and reset test, tests of the model and of the model-bench, flow, loop-gain, error-split and finger-merge scripts with their cases, planted faults |
+| tests | logic unit test, logic bench and reset test, tests of the model and of the model-bench, flow, loop-gain, error-split, stretch-band and finger-merge scripts with their cases, planted faults |
 | doc | review table, capacitor ledger, error split, crossings, notes on design failures, layout picture |
