@@ -36,8 +36,8 @@ the spine across the source row) and the rest the drains of the eight down
 units (about 136 fF), the cascodes and the cst copies. The schematic sweeps
 at the other corners give idn 0.051 to 0.062 V/V and iup 0.012 to 0.024 V/V
 at cf 0.55 V. The kit's NMOS cascode at 19 uA has gm/gds near 14 at L
-0.25u, and no size tried did better than about 25 (W 40u, L 1u), while its
-gate capacitance then loads idn.
+0.25u and cf 0.55 V, and the best size tried (W 40u, L 1u) reached only 21,
+while its gate capacitance then loads idn.
 
 ## Attempts
 
@@ -57,8 +57,8 @@ As a bound for a compact floorplan, idn's 189 fF of wiring to vssa was cut
 to a quarter on the extracted netlist: 31.783 and 32.940 alone (run w25_tt),
 31.689 and 32.664 with the first attempt (run a1w25_tt), still 3.6 % and 3.1 %
 apart. Even with no wiring on idn, its device capacitance near 150 fF at
-0.06 V/V leaves the two factors about 1.2 % apart, too close to the band's
-2 % for the corners.
+0.06 V/V would leave the two factors about 1.2 % apart by the same
+estimate as above, too close to the band's 2 % for the corners.
 
 ## State
 
@@ -66,6 +66,6 @@ Not mended. None of the attempts is built into the design, which reads as
 in the first table. A cure needs idn to follow cf several times less than
 any cascode size gives, for example a cascode whose gate is boosted by a
 local amplifier. That amplifier must act within the idn node's own time
-constant, near 1.2 ns, while each twin swap takes about 5 fC from the gate
-supply, which the present 10 pF on vcd absorbs. Neither was tried. The row
+constant, near 1.2 ns, while each twin that turns on takes about 10 fC
+from the gate supply, which the present 10 pF on vcd absorbs. Neither was tried. The row
 stands in signoff/pending with the figures above.
