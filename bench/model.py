@@ -329,6 +329,13 @@ def fit_slope(x, y):
     return float(((x - xm) * (y - ym)).mean() / ((x - xm) ** 2).mean())
 
 
+def stretch_stimulus(cases):
+    """Start phases and intervals that give each case's (Tff, Tfb)."""
+    phases = [max(2 * PERIOD - tff, 1e-6) for tff, _ in cases]
+    intervals = [2 * PERIOD + tff - tfb + (1e-6 if tfb >= PERIOD else 0.0) for tff, tfb in cases]
+    return np.array(phases), np.array(intervals)
+
+
 def stretch_factors(times):
     """Front and back stretch factors from the ramp times of STRETCH_CASES."""
     front = fit_slope([STRETCH_CASES[i][0] for i in FRONT_SWEEP], [times[i] for i in FRONT_SWEEP])
@@ -390,8 +397,6 @@ def evaluate(logs, folder, seed):
     density_t = np.arange(PERIOD, LONGEST, step * LSB)
     error_t = np.arange(SHORTEST, LONGEST + LSB / 2, LSB)
     offset_t = np.full(16, SHORTEST)
-    stretch_phase = [max(2 * PERIOD - tff, 1e-6) for tff, _ in STRETCH_CASES]
-    stretch_t = [2 * PERIOD + tff - tfb + (1e-6 if tfb >= PERIOD else 0.0) for tff, tfb in STRETCH_CASES]
     runs = {
         "density_random": (golden_phases(density_t.size), density_t, False),
         "density_tied": (np.full(density_t.size, TIED_PHASE), density_t, False),
@@ -399,7 +404,7 @@ def evaluate(logs, folder, seed):
                                          golden_phases(error_t.size, 0.5)]),
                          np.concatenate([offset_t, error_t]), True),
         "error_tied": (np.full(error_t.size, TIED_PHASE), error_t, True),
-        "stretch": (np.array(stretch_phase), np.array(stretch_t), True),
+        "stretch": (*stretch_stimulus(STRETCH_CASES), True),
     }
     for name, (phases, intervals, _) in runs.items():
         write_stimulus(folder / f"{name}.stim", phases, intervals)

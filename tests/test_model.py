@@ -174,9 +174,7 @@ def test_ideal_model_is_linear(tmp_path):
 
 
 def ramp_times(tmp_path, params, cases):
-    phases = [max(2 * mb.PERIOD - tff, 1e-6) for tff, _ in cases]
-    t = [2 * mb.PERIOD + tff - tfb + (1e-6 if tfb >= mb.PERIOD else 0) for tff, tfb in cases]
-    res, _ = run(tmp_path, params, phases, t)
+    res, _ = run(tmp_path, params, *mb.stretch_stimulus(cases))
     return res[:, 4]
 
 
